@@ -1,0 +1,22 @@
+azocorereg dropout: VIN - VOUT at 10 mA where VOUT has fallen 2 % below its value at VIN = 2.3 V
+* A 176 Ohm load (10 mA at 1.764 V, so the run stays real when the pass device runs out);
+* VIN swept 2.3 -> 1.5 V at the source, read at the pin. The crossing is found by
+* tools/dropout.py (post), which prints vdo_mv only when VOUT at 2.3 V lies within
+* 1.8 V +- 30 mV and VOUT falls to 98 % of that within the sweep.
+.include spice/azocorereg.spice
+.include benches/harness.inc
+vvin vin_src 0 2.3
+rvin vin_src vin 0.5
+ren vin en 1k
+xdut vin 0 en vref vout azocorereg
+rl vout 0 176
+.control
+set num_threads=1
+op
+let ibias_ua = -i(vnbp) * 1e6
+echo "ibias_ua = $&ibias_ua"
+dc vvin 2.3 1.5 -0.005
+let ibp = -i(vnbp)
+wrdata dropout.txt v(vin) v(vout) ibp
+.endc
+.end

@@ -1,0 +1,9 @@
+* test input: a top with no ea on FB
+.subckt azocorereg VIN VSS EN VREF VOUT
+xen VIN VSS EN NB ENB PG enable
+xbias VIN VSS ENB NB bias
+xea VIN VSS FBX VREF NB PG ea
+xpass VIN PG VOUT pass
+xcc PG VOUT VSS cc
+xdiv VOUT FB VSS divider
+.ends azocorereg
