@@ -2,7 +2,8 @@ azocorereg dropout: VIN - VOUT at 10 mA where VOUT has fallen 2 % below its valu
 * A 176 Ohm load (10 mA at 1.764 V, so the run stays real when the pass device runs out);
 * VIN swept 2.3 -> 1.5 V at the source, read at the pin. The crossing is found by
 * tools/dropout.py (post), which prints vdo_mv only when VOUT at 2.3 V lies within
-* 1.8 V +- 30 mV and VOUT falls to 98 % of that within the sweep.
+* 1.8 V +- 30 mV and VOUT falls to 98 % of that within the sweep. The deck prints ibias_ua
+* and vout at the 2.3 V operating point; the post script adds ibias_cross_ua at the crossing.
 .include spice/azocorereg.spice
 .include benches/harness.inc
 vvin vin_src 0 2.3
@@ -14,7 +15,9 @@ rl vout 0 176
 set num_threads=1
 op
 let ibias_ua = -i(vnbp) * 1e6
+let vout_op = v(vout)
 echo "ibias_ua = $&ibias_ua"
+echo "vout = $&vout_op"
 dc vvin 2.3 1.5 -0.005
 let ibp = -i(vnbp)
 wrdata dropout.txt v(vin) v(vout) ibp
