@@ -10,6 +10,7 @@ vvin vin_src 0 2.3
 rvin vin_src vin 0.5
 ren vin en 1k
 xdut vin 0 en vref vout azocorereg
+cl vout 0 400p
 rl vout 0 176
 .control
 set num_threads=1

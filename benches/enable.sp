@@ -14,6 +14,7 @@ rvin vin_src vin 0.5
 ven en_src 0 PWL(0 0 50u 0 51u {vdd})
 ren en_src en 1k
 xdut vin 0 en vref vout azocorereg
+cl vout 0 400p
 rl1 vout 0 18k
 rl2 vout 0 367
 .control

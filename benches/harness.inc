@@ -7,5 +7,3 @@ rref ref_src vref 10k
 * at a net (no device probes, which an extracted netlist renumbers) and adds nothing to I(VIN).
 xnbp nbp xdut.nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 vnbp nbp 0 1.5
-* The core's own 400 pF of decoupling: the load capacitance of the specification.
-cl vout 0 400p

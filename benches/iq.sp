@@ -9,6 +9,7 @@ vvin vin_src 0 PWL(0 0 20u {vdd})
 rvin vin_src vin 0.5
 ren vin en 1k
 xdut vin 0 en vref vout azocorereg
+cl vout 0 400p
 iload vout 0 0.1m
 .control
 set num_threads=1

@@ -10,6 +10,7 @@ vvin vin_src 0 {vdd}
 rvin vin_src vin 0.5
 ren vin en 1k
 xdut vin 0 en vref vout azocorereg
+cl vout 0 400p
 iload vout 0 PWL(0 0.5m 50u 0.5m 60u 5m 150u 5m 160u 0.5m)
 .control
 set num_threads=1

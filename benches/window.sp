@@ -12,6 +12,7 @@ vvin vin_src 0 {vdd}
 rvin vin_src vin 0.5
 ren vin en 1k
 xdut vin 0 en vref vout azocorereg
+cl vout 0 400p
 iload vout 0 dc 0.1m
 .control
 set num_threads=1

@@ -12,4 +12,6 @@ xea VIN VSS FB VREF NB PG ea
 xpass VIN PG VOUT pass
 xcc PG VOUT VSS cc
 xdiv VOUT FB VSS divider
+cwfb FB VSS 30f
+cwpg PG VSS 30f
 .ends azocorereg

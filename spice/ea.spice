@@ -70,10 +70,4 @@ xm5c tail NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.5
 xm5d tail NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm5e tail NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm5f tail NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* estimated wire load until drawn: the common-source node joining eight input units
-cwtail tail VSS 30f
-* estimated wire load until drawn: the mirror gate line over eight load units
-cwdn dn VSS 20f
-* estimated wire load until drawn: the output run from M2/M4 toward the pass gate
-cwpg PG VSS 30f
 .ends ea

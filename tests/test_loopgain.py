@@ -186,3 +186,49 @@ def test_read_runs_rejects_a_short_file(tmp_path):
     p.write_text("1 2 3\n")
     with pytest.raises(ValueError):
         loopgain.read_runs(str(p))
+
+
+# --- gain margin and sensitivity peak -----------------------------------------------------------
+
+def three_pole(f, a0, p):
+    return a0 / (1 + 1j * f / p) ** 3
+
+
+def test_gain_margin_of_three_equal_poles():
+    # the phase reaches 180 deg at sqrt(3) p, where |T| = a0 / 8: 6.02 dB for a0 = 4
+    f = np.logspace(0, 9, 3000)
+    gm = loopgain.gain_margin(f, three_pole(f, 4.0, 1e5))
+    assert abs(gm - 20 * math.log10(2.0)) < 0.05
+    assert abs(loopgain.gain_margin(f, three_pole(f, 2.0, 1e5)) - 20 * math.log10(4.0)) < 0.05
+
+
+@pytest.mark.parametrize("first,second", [(4.0, 1.0), (1.0, 4.0)])
+def test_least_gain_margin_in_both_orders(first, second):
+    # two separate loops spliced: two phase crossings with 6 dB and 18 dB of margin
+    f = np.logspace(0, 9, 4000)
+    t = np.where(f < 1e5, three_pole(f, first, 1e3), three_pole(f / 1e4, second, 1e3))
+    want = 20 * math.log10(8.0 / max(first, second))
+    assert abs(loopgain.gain_margin(f, t) - want) < 0.1
+
+
+def test_no_phase_crossing_gives_none():
+    f = np.logspace(0, 9, 200)
+    assert loopgain.gain_margin(f, two_pole(f, 1000.0, 1e3, 1e6)) is None
+
+
+def test_gain_margin_rejects_nan():
+    with pytest.raises(ValueError):
+        loopgain.gain_margin([1.0, 2.0], [1.0, np.nan])
+
+
+def test_sensitivity_peak_of_an_integrator_and_a_peaked_loop():
+    f = np.logspace(0, 9, 2000)
+    # T = f0 / (j f): |S| rises to 1 (0 dB) and never above
+    assert abs(loopgain.sensitivity_peak(1e5 / (1j * f))) < 0.01
+    # T = -0.5 at one point: |S| = 2, 6.02 dB (a swapped sign would read -3.5 dB)
+    assert abs(loopgain.sensitivity_peak([10.0, -0.5, 0.01]) - 20 * math.log10(2.0)) < 1e-9
+
+
+def test_sensitivity_peak_rejects_empty():
+    with pytest.raises(ValueError):
+        loopgain.sensitivity_peak([])

@@ -17,7 +17,8 @@ more than once (a resonance past the nulling resistor's zero) has a margin at ea
 pm_deg is the least of them, and ugf_khz is the first crossing, n_cross the count.
 
 Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_ILOAD
-set; prints "name = value" lines and exits non-zero when a simulation fails or gives no answer.
+set (SIGNOFF_CLOAD, the load capacitance in farads, defaults to 400 pF); gm_db is the least
+gain margin where T is real and negative, ms_db the peak of the sensitivity 1/(1 + T); prints "name = value" lines and exits non-zero when a simulation fails or gives no answer.
 """
 import math
 import os
@@ -117,9 +118,35 @@ def margins(f, t):
     return min(pm for _, pm in cr), cr[0][0], len(cr)
 
 
-def deck(top_lg, header, netlist, vdd, iload, outfile):
+def gain_margin(f, t):
+    """Least gain margin in dB over the frequencies where T is real and negative (its phase
+    passes 180 deg), or None where it never is within the sweep."""
+    f = np.asarray(f, dtype=float)
+    t = np.asarray(t, dtype=complex)
+    if f.ndim != 1 or f.size < 2 or f.size != t.size or not np.all(np.isfinite(t)):
+        raise ValueError("frequency and loop gain must be equal finite series")
+    out = []
+    for k in range(f.size - 1):
+        a, b = t[k], t[k + 1]
+        if (a.imag > 0) != (b.imag > 0) and min(a.real, b.real) < 0:
+            w = a.imag / (a.imag - b.imag)
+            if (a.real + w * (b.real - a.real)) < 0:
+                mag = abs(a) + w * (abs(b) - abs(a))
+                out.append(-20.0 * math.log10(mag))
+    return min(out) if out else None
+
+
+def sensitivity_peak(t):
+    """Highest |1 / (1 + T)| over the sweep, in dB."""
+    t = np.asarray(t, dtype=complex)
+    if t.size == 0 or not np.all(np.isfinite(t)):
+        raise ValueError("non-finite or empty loop gain")
+    return 20.0 * math.log10(float(np.max(np.abs(1.0 / (1.0 + t)))))
+
+
+def deck(top_lg, header, netlist, vdd, iload, cload, outfile):
     harness = os.path.join(ROOT, "benches", "harness.inc")
-    return f"""* stability: loop gain at iload = {iload} A
+    return f"""* stability: loop gain at iload = {iload} A, cload = {cload} F
 .include {header}
 .include {netlist}
 .include {harness}
@@ -128,6 +155,7 @@ vvin vin_src 0 {vdd}
 rvin vin_src vin 0.5
 ren vin en 1k
 iload vout 0 {iload}
+cl vout 0 {cload}
 xdut vin 0 en vref vout fb fb_ea azocorereg_lg
 .param lgv=1 lgi=0
 vlg fb_ea fb dc 0 ac {{lgv}}
@@ -169,6 +197,7 @@ def main():
         run = os.environ["SIGNOFF_DIR"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         iload = float(os.environ["SIGNOFF_ILOAD"])
+        cload = float(os.environ.get("SIGNOFF_CLOAD", "400e-12"))
     except (KeyError, ValueError) as e:
         sys.exit(f"stability: missing or bad environment: {e}")
     with open(os.path.join(ROOT, "spice", "azocorereg.spice")) as f:
@@ -181,7 +210,7 @@ def main():
         os.remove(out)
     path = os.path.join(run, "stability.sp")
     with open(path, "w") as f:
-        f.write(deck(top_lg, header, netlist, vdd, iload, out))
+        f.write(deck(top_lg, header, netlist, vdd, iload, cload, out))
     with open(os.path.join(run, ".spiceinit"), "w") as f:
         f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n")
     r = subprocess.run(["ngspice", "-b", path], cwd=run, capture_output=True, text=True)
@@ -203,6 +232,12 @@ def main():
     print(f"ugf_khz = {ugf / 1e3:.4g}")
     print(f"n_cross = {n}")
     print(f"pm_deg = {pm:.4g}")
+    gm = gain_margin(f, t)
+    if gm is None:
+        print("stability: the phase of T never reaches 180 deg below 1 GHz", file=sys.stderr)
+    else:
+        print(f"gm_db = {gm:.4g}")
+    print(f"ms_db = {sensitivity_peak(t):.4g}")
 
 
 if __name__ == "__main__":
