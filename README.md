@@ -107,5 +107,5 @@ Known limits of the first cut: the enable block's ready threshold follows VIN (0
 unit's current at 2.3 V, 0.6 to 0.75 uA at 3.6 V, against 1.4 to 2.7 uA when the bias runs); if
 the bias core stopped while enabled, it would restart only at the next enable.
 
-Design failures and their fixes are in `docs/failures.md`; the design review's findings, each
-with the run that covers it, in `docs/review.md`.
+Design failures and their fixes are in `doc/failures.md`; the design review's findings, each
+with the run that covers it, in `doc/design_review.rst`.

@@ -16,4 +16,4 @@ named beside them.
 | DR6 model inputs | no device probes; fit white + K/f^alpha | the model bench is not built yet | open (signoff/pending) |
 | DR7 wrong bias states, the disabled state | start-up gated by ENB; ibias_ua and VOUT printed by every bench resting on an operating point, bounded at every corner; the disabled window measured | the bias's start-up path is cut by ENB (`spice/bias.spice`); every regulator bench prints ibias_ua (a copy of the bias unit on NB, `benches/harness.inc`) and vout; `enable` measures idis_ua, vpg_hold_mv, vout_dis_mv, nb_dis_mv and iq_on_ua; the project's own rows bias_*, vout_*, disabled_* and supply_after_start in `signoff/azocorereg.toml` bound them at every corner | covered |
 | DR8 start-up from one entry only | EN tied to VIN with 1 us, 20 us, 10 ms ramps; a 5 us EN pulse; VOUT peak and t_ready rows | `enable` prints vout_peak_mv (row startup_peak); the enable block holds PG at VIN until EN and NB are up (`benches/blocks/enable_tied.sp`, VIN 0 -> vdd in 1 us) | the modes bench is not built yet: open (signoff/pending) |
-| S1 two unity-gain crossings at 10 mA | pm_deg must be the least margin over all crossings; the plan had said neither which crossing counts nor how far the sweep goes | `tools/loopgain.py` takes the least margin over every crossing from 1 Hz to 1 GHz, prints n_cross, and fails when the gain is still above 1 at 1 GHz; `tests/test_loopgain.py` (a three-crossing resonance; the least margin picked with the worse crossing first and last). Rz was then chosen on the bench, not by a placement rule: at 11.8 kOhm (beta*gm1*Rz about 0.9, above the 0.5 the case proposed) every corner and load shows one crossing, with 90 to 112 deg at 1 and 10 mA (`spice/cc.spice`, docs/failures.md F5) | covered |
+| S1 two unity-gain crossings at 10 mA | pm_deg must be the least margin over all crossings; the plan had said neither which crossing counts nor how far the sweep goes | `tools/loopgain.py` takes the least margin over every crossing from 1 Hz to 1 GHz, prints n_cross, and fails when the gain is still above 1 at 1 GHz; `tests/test_loopgain.py` (a three-crossing resonance; the least margin picked with the worse crossing first and last). Rz was then chosen on the bench, not by a placement rule: at 11.8 kOhm (beta*gm1*Rz about 0.9, above the 0.5 the case proposed) every corner and load shows one crossing, with 90 to 112 deg at 1 and 10 mA (`spice/cc.spice`, doc/failures.md F5) | covered |
