@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all main test pytest signoff gmid blocks clean
+.PHONY: all main test pytest signoff gmid blocks crossings clean
 
 all: main
 
@@ -28,6 +28,11 @@ gmid:
 # The block benches at tt (design aids; not sign-off).
 blocks:
 	@set -e; for b in benches/blocks/*.sp; do echo "== $$b"; $(PYTHON) tools/blocksim.py $$b tt >/dev/null; done
+
+# The regulator's benches at the crossings of the ranges against the locked corners, outside CI
+# (build/crossings/table.md).
+crossings:
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build
