@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import crossings  # noqa: E402
 
+LOCKED = ["tt", "ss_cold", "ff_hot"]
 BOUNDS = {"psrr": (35.0, None), "undershoot": (None, 250.0), "function": (-30.0, 30.0)}
 
 
@@ -30,7 +31,7 @@ def test_least_margin_in_both_orders(order):
     values = [("psrr", "tt", 38.8), ("psrr", "ss_cold", 36.8), ("psrr", "ff_hot", 40.9),
               ("psrr", "fs_hot_lo", 36.1), ("psrr", "fs_hot_lo", 37.0),
               ("psrr", "ff_cold_hi", 41.0)][::order]
-    table = crossings.summarise(values, BOUNDS)
+    table = crossings.summarise(values, BOUNDS, LOCKED)
     assert table["psrr"]["locked"] == (pytest.approx(1.8), 36.8, "ss_cold")
     assert table["psrr"]["crossings"]["fs_hot_lo"] == (pytest.approx(1.1), 36.1)
     text = crossings.markdown(table, BOUNDS)
@@ -39,13 +40,13 @@ def test_least_margin_in_both_orders(order):
 
 def test_a_miss_is_listed():
     values = [("function", "tt", 1.0), ("function", "ff_cold_hi", 31.0)]
-    text = crossings.markdown(crossings.summarise(values, BOUNDS), BOUNDS)
+    text = crossings.markdown(crossings.summarise(values, BOUNDS, LOCKED), BOUNDS)
     row = [line for line in text.splitlines() if line.startswith("| function")][0]
     assert row.rstrip(" |").endswith("ff_cold_hi")
 
 
 def test_rows_without_bounds_are_left_out():
-    table = crossings.summarise([("ugf", "tt", 800.0)], BOUNDS)
+    table = crossings.summarise([("ugf", "tt", 800.0)], BOUNDS, LOCKED)
     assert table == {}
 
 
@@ -79,6 +80,15 @@ def test_missing_values_file_fails(tmp_path):
 def test_a_tie_within_one_percent_is_not_listed():
     values = [("undershoot", "tt", 7.8), ("undershoot", "ss_hot_lo", 8.0),
               ("undershoot", "ff_cold_hi", 12.0)]
-    text = crossings.markdown(crossings.summarise(values, BOUNDS), BOUNDS)
+    text = crossings.markdown(crossings.summarise(values, BOUNDS, LOCKED), BOUNDS)
     row = [line for line in text.splitlines() if line.startswith("| undershoot")][0]
     assert "ss_hot_lo" not in row and "ff_cold_hi 12" in row
+
+
+def test_corners_of_the_configuration(tmp_path):
+    p = tmp_path / "c.toml"
+    p.write_text('[[corner]]\nname = "tt"\n\n[[corner]]\nname = "fs_hot"\n')
+    assert crossings.corners([str(p)]) == ["tt", "fs_hot"]
+    p.write_text('kind = "models"\n')
+    with pytest.raises(ValueError):
+        crossings.corners([str(p)])

@@ -4,7 +4,8 @@ locked corners: `make crossings`, outside CI.
 
 Writes build/crossings/crossings.toml (the project's configuration plus the crossing corners),
 runs the benches there with `signoff sim`, and writes build/crossings/table.md: for each row, the
-least margin to its limit over the locked corners and over each crossing. A crossing whose
+least margin to its limit over the sign-off's corners (the three locked ones and fs_hot, kept
+as a corner because PSRR is least there) and over each crossing. A crossing whose
 margin is below the locked corners' least is marked, and one below zero misses the row.
 """
 import csv
@@ -15,14 +16,12 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join("build", "crossings")
-LOCKED = ["tt", "ss_cold", "ff_hot"]
 BENCHES = ["enable", "window", "stability", "load_step", "psrr", "iq"]
 
 # name, process, vdd, temp, res, cap
 CROSSINGS = [
     ("ss_hot_lo", "ss", 2.3, 85, "high", "high"),
     ("tt_hot_lo", "tt", 2.3, 85, "high", "high"),
-    ("fs_hot_lo", "fs", 2.3, 85, "high", "high"),
     ("sf_hot_lo", "sf", 2.3, 85, "high", "high"),
     ("ff_cold_hi", "ff", 3.6, -40, "low", "low"),
     ("ff_hot_lo", "ff", 2.3, 85, "low", "low"),
@@ -31,6 +30,17 @@ CROSSINGS = [
     ("ss_cold_rclow", "ss", 2.3, -40, "low", "low"),
     ("ff_hot_rchigh", "ff", 3.6, 85, "high", "high"),
 ]
+
+
+def corners(paths):
+    """Names of the [[corner]] entries of the given TOML files: the sign-off's own corners."""
+    out = []
+    for path in paths:
+        with open(path, "rb") as f:
+            out += [c["name"] for c in tomllib.load(f).get("corner", [])]
+    if not out:
+        raise ValueError("no corners")
+    return out
 
 
 def limits(paths):
@@ -70,7 +80,7 @@ def read_values(path):
     return rows
 
 
-def summarise(values, bounds, locked=LOCKED):
+def summarise(values, bounds, locked):
     """For each bounded row: (margin, value, corner) at the least margin over the locked
     corners, and (margin, value) at the least margin of each other corner."""
     table = {}
@@ -127,16 +137,18 @@ def main():
     with open(config, "w") as f:
         f.write(config_text())
     runs = os.path.join(OUT, "runs")
-    corners = ",".join(LOCKED + [c[0] for c in CROSSINGS])
-    r = subprocess.run(["signoff", "sim", config, *BENCHES, "--corner", corners, "--out", runs, "-j", "3"],
+    files = ["signoff/azocorereg.limits.toml", "signoff/azocorereg.toml"]
+    locked = corners(files)
+    names = ",".join(locked + [c[0] for c in CROSSINGS])
+    r = subprocess.run(["signoff", "sim", config, *BENCHES, "--corner", names, "--out", runs, "-j", "3"],
                        capture_output=True, text=True)
     with open(os.path.join(OUT, "sim.log"), "w") as f:
         f.write(r.stdout + r.stderr)
     values_path = os.path.join(runs, "spec", "values.csv")
     if not os.path.exists(values_path):
         sys.exit(f"crossings: signoff sim gave no values (exit {r.returncode}); see {OUT}/sim.log")
-    bounds = limits(["signoff/azocorereg.limits.toml", "signoff/azocorereg.toml"])
-    text = markdown(summarise(read_values(values_path), bounds), bounds)
+    bounds = limits(files)
+    text = markdown(summarise(read_values(values_path), bounds, locked), bounds)
     with open(os.path.join(OUT, "table.md"), "w") as f:
         f.write(text)
     sys.stdout.write(text)
