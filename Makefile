@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all main test pytest signoff gmid blocks crossings clean
+.PHONY: all main test pytest signoff gds layout-png gmid blocks crossings clean
 
 all: main
 
@@ -17,9 +17,18 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # signoff run, whole, on each configuration in signoff/; the pending list is printed first.
-signoff:
+signoff: gds
 	@echo "== signoff/pending"; cat signoff/pending
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+# The drawn core: build/gds/ea.gds and build/gds/divider.gds from the kit's unit devices. Always
+# rebuilt (about a second), because a planted fault patches layout/core.py in a copy of build/.
+gds:
+	$(PYTHON) layout/core.py
+
+# Both drawn cells side by side, for the datasheet.
+layout-png: gds
+	klayout -zz -r layout/plot.py -rd gds=build/gds -rd png=doc/core_layout.png
 
 # gm/ID sizing tables, one ngspice run a corner (build/gmid/).
 gmid:
