@@ -26,7 +26,8 @@ xrb6 b5 b6 VSS sky130_fd_pr__res_high_po w=1.41 l=108
 xrb7 b6 b7 VSS sky130_fd_pr__res_high_po w=1.41 l=108
 xrb8 b7 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=108
 * speed-up Cf 1.25 pF across the top, about three times C_FB, so the divider stays flat past
-* the loop's crossover: 47.9 -> 57.2 deg at ff_hot and 0.1 mA (stability bench, schematic).
+* the loop's crossover: 47.9 -> 57.2 deg at ff_hot and 0.1 mA with seven Cc units (stability
+* bench, schematic); the margin then bought one Cc unit less, for 52.1 deg there with six.
 * The bottom plate, with its larger stray capacitance, is on VOUT.
 xcf FB VOUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 .ends divider
