@@ -9,8 +9,8 @@ named beside them.
 | finding | what it asked | covered by | state |
 |---|---|---|---|
 | DR1 loop window | UGF and PM at ff_hot and ss_cold at 0.1, 1, 10 mA; PSRR at ss_cold; Rz in series with Cc | `stability` (prints ugf_khz beside pm_deg at every corner and load) and `psrr` at every corner, rows phase_margin and psrr; Rz in `spice/cc.spice` | covered on the schematic: least PM 47.9 deg (ff_hot, 0.1 mA), least PSRR 36.8 dB (ss_cold); to be run again on the extracted core |
-| DR2 parasitic poles | .noise of the ea with each device's share of the 1/f power at the chosen L3; UGF and PM | `benches/blocks/ea_noise*.sp` (block bench, tt); `stability` | covered at block level: loads 5.4 % of the 1/f power at L3 = 5 um (tt), mirror pole 21 MHz; the regulator's own .noise comes with the model |
-| DR3 headroom at ss_cold | tail VDS and VSG3 printed at ss_cold; dropout with everything biased at the crossing | `window` prints tail_vds_mv and vsg3_mv at 10 mA (ss_cold, VIN 2.3 V: 240 mV and 1394 mV), bounded by the row tail_headroom (at least 150 mV) at every corner and VIN; `dropout` prints ibias_cross_ua, the bias unit's current at the crossing, bounded by the row bias_dropout; `benches/blocks/ea_op.sp` prints M5's VDS,sat (66 mV at ss_cold) | covered |
+| DR2 parasitic poles | .noise of the ea with each device's share of the 1/f power at the chosen L3; UGF and PM | `benches/blocks/ea_noise*.sp` (block bench, tt); `stability` | covered at block level: loads 3.1 % of the 1/f power at 30 x 5 um units (tt), mirror pole 10.6 MHz; the regulator's own .noise comes with the model |
+| DR3 headroom at ss_cold | tail VDS and VSG3 printed at ss_cold; dropout with everything biased at the crossing | `window` prints tail_vds_mv and vsg3_mv at 10 mA (ss_cold, VIN 2.3 V: 230 mV and 1238 mV), bounded by the row tail_headroom (at least 150 mV) at every corner and VIN; `dropout` prints ibias_cross_ua, the bias unit's current at the crossing, bounded by the row bias_dropout; `benches/blocks/ea_op.sp` prints M5's VDS,sat (66 mV at ss_cold) | covered |
 | DR4 stability bench reaches the real top | a command bench that splits FB by name in spice/azocorereg.spice | `tools/loopgain.py` (bench `stability`); `tests/test_loopgain.py`: one ea FB pin found, none or two fail, a garbled instance fails; the fault `tests/faults/cc_to_vss.patch` (Cc and Rz returned to VSS in the top) fails phase_margin in `signoff run` (-7.1 deg at ff_hot, 10 mA) | covered |
 | DR5 dropout could pass a dead loop or void itself | 176 Ohm load, sweep 2.3 -> 1.5 V, window at 2.3 V, first fall to 98 % | `benches/dropout.sp` with `tools/dropout.py`; `tests/test_dropout.py`: known crossing, missing crossing, stuck-on pass device, dead loop, garbled input | covered |
 | DR6 model inputs | no device probes; fit white + K/f^alpha | the model bench is not built yet | open (signoff/pending) |
