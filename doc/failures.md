@@ -65,9 +65,9 @@ schematic unless an entry says otherwise.
   L3 = 4 um the loads' offset term is 0.72 mV, as large as the pair's 0.69 mV, for 1.00 mV in all.
 - Cause: in strong inversion the loads' input-referred offset goes as 1/L3 whatever W3 is; the
   plan's 0.86 mV budget assumes gm3/gm1 = 0.3 at a length near 6 um.
-- Fix so far: L3 = 5 um (0.90 mV by Pelgrom, 0.96 mV over 40 seeds at tt in `ea_mc.sp`). The
-  stretch row offset still reads 3.61 mV against 3 mV in the regulator's mismatch bench: open,
-  in signoff/pending.
+- Fix: L3 = 5 um (0.90 mV by Pelgrom, 0.96 mV over 40 seeds at tt in `ea_mc.sp`). The
+  stretch row offset still read 3.61 mV against 3 mV in the regulator's mismatch bench; F10
+  closes it.
 
 ## F7. The start-up time read 0 us
 
@@ -78,3 +78,61 @@ schematic unless an entry says otherwise.
   in the band throughout.
 - Fix: the decks name such vectors vout_op; tools/ready.py refuses a VOUT already within the
   band when EN rises (the regulator is off until then), with a test.
+
+## F8. The light-load margin left nothing for a larger load capacitance
+
+- Seen: the case of DR11 on the stability bench, schematic, ff_hot and 0.1 mA with seven Cc
+  units: 47.9 deg at 400 pF, 46.1 deg at 440 pF, so the core's own +10 % of decoupling left
+  1.1 deg.
+- Cause: the FB pole. Rtop || Rbot = 67 kOhm against about 0.4 pF of pair gates and wiring sits
+  near 6 MHz and costs about 7 deg at the crossover.
+- Fix: a 1.25 pF MIM across Rtop (`spice/divider.spice`) keeps the divider flat past the
+  crossover: 57.2 deg at 400 pF with seven Cc units. The margin then bought PSRR. One Cc unit
+  less raises UGF, so PSRR at 10 kHz went from 36.8 to 38.1 dB at ss_cold for 52.1 deg at
+  ff_hot. PSRR is a limit of the specification with under 2 dB to spare, while 52 deg still
+  held every load capacitance, so the trade was taken.
+
+## F9. DRC on the first drawn core
+
+- Seen: `signoff run signoff/ea.toml` on the first layout: 17 hvntm.2 errors (KLayout), 34 in
+  Magic; `signoff run signoff/divider.toml`: rpm.2, via.1a and met2.5.
+- Cause: units abutted by their guard rings left hvntm 0.68 um apart (rule 0.70) and rpm
+  0.73 um apart (rule 0.84). Via cuts were snapped edge by edge from off-grid centres and came
+  out 0.145 or 0.155 um wide.
+- Fix: every unit column is spaced 0.15 um further so the rings overlap, and a via's centre is
+  snapped to the grid before its edges are drawn. Both cells read zero DRC errors since.
+
+## F10. The stretch offset: three attempts
+
+The stretch row reads 3 sigma of 40 seeds at tt in the mismatch bench (schematic unless
+noted). Each attempt was first budgeted on the stability bench at ff_hot, 0.1 mA, 440 pF
+(50.1 deg before), then run for offset, then PSRR at ss_cold and fs_hot, the window at
+ss_cold, stability at every corner and dropout.
+
+- Attempt 1, longer loads (L3 = 6, 7, 8 um at W3/L3 = 0.75): 3.41, 3.29, 3.21 mV, for 49.5,
+  48.9, 48.3 deg. Missed. The mean (0.57 mV) did not move.
+- Attempt 2, more pair area (1.5x as width, 52.5 x 2 um, or as length, 35 x 3 um): 3.26 and
+  3.31 mV, for 46.1 and 47.7 deg. Missed. L3 = 8 um with 52.5 x 2 um pairs fell to 44.4 deg,
+  under the limit; added width loads the FB and dn nodes, so area is added as length.
+- Cause of both misses: about 0.36 mV of the mean is systematic. PG sat 0.24 V above the diode
+  node at 5 mA, against a first-stage gain near 650, and neither change moves that.
+- Attempt 3, PG's DC level matched to the diode's: loads widened so that VSG3 equals the pass
+  device's VSG at 5 mA (within 22 mV at tt, ss_cold and ff_hot, `benches/blocks/ea_op.sp`).
+  With loads of 45 x 5 um alone: 2.94 mV. With loads of 30 x 5 um and the pair at
+  35 x 2.75 um: 2.83 mV (mean 0.24 mV, sigma 0.86 mV), kept. On the extracted ea the same 40
+  seeds read -2.48 to +2.39 mV (`signoff run signoff/azocorereg.toml`).
+- Cost: the wider loads overshoot at start-up. While VOUT ramps M1 is off and the diode node
+  floats near VIN, and only M1's share of the tail pulls it back through the loads' gates. VOUT
+  peaked at 1847 mV at ss_cold with 40 x 5 um loads, so the loads stop at 30 x 5 um (1835 mV,
+  row startup_peak at most 1900 mV). The mirror pole moved to 10.6 MHz, which F11 pays back.
+
+## F11. The extracted ea with the wider loads left 0.9 deg at 440 pF
+
+- Seen: stability bench, extracted ea and divider, ff_hot, 0.1 mA: 45.9 deg at 440 pF and
+  47.8 deg at 400 pF with Rz = 11.8 kOhm.
+- Cause: the mirror pole at 10.6 MHz (F10) and about 67 fF of extracted wiring on PG and 43 fF
+  on FB (Magic, C only).
+- Fix: Rz 11.8 -> 14.6 kOhm (`spice/cc.spice`), which moves the zero down onto the light-load
+  output pole: 49.0 deg at 440 pF and 50.9 deg at 400 pF. The gain margin at 10 mA falls with
+  Rz (11.1 dB least, tt), so Rz stops there.
+
