@@ -4,9 +4,10 @@
 *
 * Loop: VOUT -> divider (FB = VOUT * 2/3) -> ea -> PG -> pass -> VOUT. The pass stage inverts, so
 * FB drives the ea's diode-side input. cc is Miller compensation from PG to VOUT (Cc with its
-* nulling resistor Rz). enable holds PG at VIN (pass off) until EN is high and the bias is up.
+* nulling resistor Rz). enable holds PG at VIN (pass off) until EN is high, the bias is up and
+* VIN is good (compared with VREF).
 .subckt azocorereg VIN VSS EN VREF VOUT
-xen VIN VSS EN NB ENB PG enable
+xen VIN VSS EN VREF NB ENB PG enable
 xbias VIN VSS ENB NB bias
 xea VIN VSS FB VREF NB PG ea
 xpass VIN PG VOUT pass

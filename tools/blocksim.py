@@ -19,11 +19,13 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
-# The three corners of the locked limits file: process, VIN, temperature, resistor and MIM keys.
+# The three corners of the locked limits file and the project's fs_hot: process, VIN,
+# temperature, resistor and MIM keys.
 CORNERS = {
     "tt": ("tt", 3.0, 27, "nom", "nom"),
     "ss_cold": ("ss", 2.3, -40, "high", "high"),
     "ff_hot": ("ff", 3.6, 85, "low", "low"),
+    "fs_hot": ("fs", 2.3, 85, "high", "high"),
 }
 RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 

@@ -3,7 +3,7 @@
 
 The post script of the dropout bench (benches/dropout.sp). It reads dropout.txt, which the deck
 writes in its run folder ($SIGNOFF_DIR): ngspice's wrdata of v(vin), v(vout) and the bias probe's current over
-a VIN sweep from 2.3 V down. It prints
+a slow VIN ramp from 2.3 V down, resampled at even steps. It prints
 
     vdo_mv = <VIN - VOUT at the pins, at the first fall of VOUT to 98 % of VOUT(2.3 V)>
     ibias_cross_ua = <the bias probe's current there>
@@ -43,7 +43,7 @@ def crossing(vin, vout, extra=None):
 
 
 def read(path):
-    """wrdata's columns: (sweep, v(vin)), (sweep, v(vout)), (sweep, the bias probe current)."""
+    """wrdata's columns: (time, v(vin)), (time, v(vout)), (time, the bias probe current)."""
     d = np.loadtxt(path)
     if d.ndim != 2 or d.shape[1] != 6:
         raise ValueError(f"{path}: expected 6 columns, got shape {d.shape}")

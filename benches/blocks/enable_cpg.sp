@@ -9,12 +9,13 @@ enable: capacitance the hold device adds to PG, ready (hold off) and disabled (h
 .param ven=1 vsh=0
 vin vin 0 {vdd}
 ven en 0 {ven*vdd}
-xen vin 0 en nb enb pg enable
+vref vref 0 1.2
+xen vin 0 en vref nb enb pg enable
 xu nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 ib 0 nb 2u
 xnbo nb enb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vpg pg 0 dc {vdd-1.2+vsh} ac 1
-xen2 vin 0 en nb2 enb2 pg2 enable
+xen2 vin 0 en vref nb2 enb2 pg2 enable
 enb2 nb2x 0 nb 0 1
 vnb2 nb2 nb2x dc 0 ac 0
 vpg2 pg2 0 {vdd-1.2}

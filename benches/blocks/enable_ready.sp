@@ -16,7 +16,8 @@ vmi vin vinb 0
 vpg pgb pg 0
 ven enx 0 pwl(0 0 50u 0 51u {vdd} 110u {vdd} 111u 0 120u 0 121u {vdd})
 ren enx en 1k
-xen vinb 0 en nb enb pgb enable
+vref vref 0 1.2
+xen vinb 0 en vref nb enb pgb enable
 * stand-in bias
 xu nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 ib 0 nb pwl(0 0 60u 0 80u 2u 150u 2u 170u 0)
@@ -49,19 +50,19 @@ meas tran vd_en_max max vd from=50u to=60u
 meas tran enb_en find v(enb) at=58u
 meas tran iq_en_off avg iblk from=53u to=60u
 * ready: HG (hold gate) crosses VIN/2 rising; PG let go when VIN - V(PG) passes 0.3 V
-meas tran t_hg_up when hgd=0 rise=1
-meas tran nb_up find v(nb) when hgd=0 rise=1
+meas tran t_hg_up when hgd=0 rise=1 from=55u
+meas tran nb_up find v(nb) when hgd=0 rise=1 from=55u
 meas tran t_pg_rel when vd=0.3 rise=1 td=55u
 meas tran nb_top find v(nb) at=105u
 meas tran iq_rdy avg iblk from=90u to=109u
 * EN pulse low at 110 us: hold back on, PG back within 0.1 V of VIN
-meas tran t_hg_en when hgd=0 fall=1
+meas tran t_hg_en when hgd=0 fall=1 from=100u
 meas tran t_pg_back when vd=0.1 fall=1 td=110u
 meas tran iq_pulse avg iblk from=113u to=119u
-meas tran t_hg_up2 when hgd=0 rise=2
+meas tran t_hg_up2 when hgd=0 rise=1 from=115u
 * bias ramps back down from 150 us
-meas tran t_hg_dn when hgd=0 fall=2
-meas tran nb_dn find v(nb) when hgd=0 fall=2
+meas tran t_hg_dn when hgd=0 fall=1 from=140u
+meas tran nb_dn find v(nb) when hgd=0 fall=1 from=140u
 meas tran vd_end find vd at=199u
 meas tran iq_end avg iblk from=185u to=199u
 let ibv = 2e-6

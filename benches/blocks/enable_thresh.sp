@@ -9,7 +9,8 @@ vin vin 0 pwl(0 0 10u {vdd})
 vmi vin vinb 0
 vpg pgb pg 0
 ren vin en 1k
-xen vinb 0 en nb enb pgb enable
+vref vref 0 1.2
+xen vinb 0 en vref nb enb pgb enable
 xu nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 ib 0 nbs pwl(0 0 100u 0 30.1m 3u 60.1m 0)
 vib nbs nb 0
@@ -26,10 +27,10 @@ set num_threads=1
 tran 5u 60.1m
 let hgd = v(xen.hg) - v(vin)/2
 let iblk = i(vmi) - i(vpg)
-meas tran iu_up find i(vib) when hgd=0 rise=1
-meas tran nb_up find v(nb) when hgd=0 rise=1
-meas tran iu_dn find i(vib) when hgd=0 fall=1
-meas tran nb_dn find v(nb) when hgd=0 fall=1
+meas tran iu_up find i(vib) when hgd=0 rise=1 from=100u
+meas tran nb_up find v(nb) when hgd=0 rise=1 from=100u
+meas tran iu_dn find i(vib) when hgd=0 fall=1 from=100u
+meas tran nb_dn find v(nb) when hgd=0 fall=1 from=100u
 * supply current while ready at unit currents of 1.6, 2 and 2.6 uA (rising ramp)
 meas tran iq_rdy16 find iblk at=16.1m
 meas tran iq_rdy20 find iblk at=20.1m

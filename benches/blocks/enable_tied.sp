@@ -7,7 +7,8 @@ vin vin 0 pwl(0 0 1u {vdd})
 vmi vin vinb 0
 vpg pgb pg 0
 ren vin en 1k
-xen vinb 0 en nb enb pgb enable
+vref vref 0 1.2
+xen vinb 0 en vref nb enb pgb enable
 xu nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 ib 0 nb pwl(0 0 5u 0 6u 2u)
 xnbo nb enb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
