@@ -8,8 +8,8 @@ import gdstk
 
 # unit sizes, as in spice/ea.spice and spice/divider.spice
 UNITS = {
-    "pair": ("sky130_fd_pr__nfet_g5v0d10v5", {"w": 35, "l": 2.75}),
-    "load": ("sky130_fd_pr__pfet_g5v0d10v5", {"w": 30, "l": 5}),
+    "pair": ("sky130_fd_pr__nfet_g5v0d10v5", {"w": 35, "l": 3.5}),
+    "load": ("sky130_fd_pr__pfet_g5v0d10v5", {"w": 12, "l": 5}),
     "tail": ("sky130_fd_pr__nfet_g5v0d10v5", {"w": 20, "l": 4}),
     "res": ("sky130_fd_pr__res_high_po_1p41", {"l": 108}),
     "cap": ("sky130_fd_pr__cap_mim_m3_1", {"w": 25, "l": 25}),

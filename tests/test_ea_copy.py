@@ -5,7 +5,7 @@ import os
 import re
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
-CHOSEN = {"w3": "30", "l3": "5", "0.29*w3": "8.7", "2*w3+0.58": "60.58"}
+CHOSEN = {"w3": "12", "l3": "5", "0.29*w3": "3.48", "2*w3+0.58": "24.58"}
 
 
 def subckt_body(path, name):
@@ -27,5 +27,5 @@ def test_l3_copy_equals_the_ea_at_the_chosen_loads():
 
 def test_a_changed_device_would_show():
     block = subckt_body("spice/ea.spice", "ea")
-    changed = [x.replace("w=35 l=2.75", "w=36 l=2.75", 1) for x in block]
+    changed = [x.replace("w=35 l=3.5", "w=36 l=3.5", 1) for x in block]
     assert changed != block

@@ -3,23 +3,23 @@ ea load-length comparison: the loads' share of the 1/f power and offset against 
 * the command line; everything else as in spice/ea.spice. With w3/l3 held at 0.75 (gm3/gm1
 * about 0.3), it shows how the loads' share of the flicker power, their offset term
 * (Pelgrom, kit pfet coefficient 12 mV*um), VSG3 and the mirror pole (the -3 dB frequency of
-* the diode node dn, driven from FB) move with L3. At l3 = 5 w3 = 30 it is spice/ea.spice.
+* the diode node dn, driven from FB) move with L3. At l3 = 5 w3 = 12 it is spice/ea.spice.
 * Run, e.g.:
 *   python3 tools/blocksim.py benches/blocks/ea_noise_l3.sp tt --param ib=2u --param l3=4 --param w3=3 --tag l4
 * Default solver (KLU breaks .noise).
 * default: the bias unit current at tt; --param ib=1.6u at ss_cold, ib=2.6u at ff_hot
 .param ib=2u
 * default: the chosen loads (spice/ea.spice); --param l3=... w3=... for the comparison
-.param l3=5 w3=30
+.param l3=5 w3=12
 .subckt ea_l3 VIN VSS FB REF NB PG
-xm1a dn FB tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=35 l=2.75 ad=10.15 as=10.15 pd=70.58 ps=70.58
-xm1b dn FB tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=35 l=2.75 ad=10.15 as=10.15 pd=70.58 ps=70.58
-xm1c dn FB tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=35 l=2.75 ad=10.15 as=10.15 pd=70.58 ps=70.58
-xm1d dn FB tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=35 l=2.75 ad=10.15 as=10.15 pd=70.58 ps=70.58
-xm2a PG REF tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=35 l=2.75 ad=10.15 as=10.15 pd=70.58 ps=70.58
-xm2b PG REF tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=35 l=2.75 ad=10.15 as=10.15 pd=70.58 ps=70.58
-xm2c PG REF tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=35 l=2.75 ad=10.15 as=10.15 pd=70.58 ps=70.58
-xm2d PG REF tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=35 l=2.75 ad=10.15 as=10.15 pd=70.58 ps=70.58
+xm1a dn FB tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=35 l=3.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+xm1b dn FB tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=35 l=3.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+xm1c dn FB tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=35 l=3.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+xm1d dn FB tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=35 l=3.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+xm2a PG REF tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=35 l=3.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+xm2b PG REF tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=35 l=3.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+xm2c PG REF tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=35 l=3.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+xm2d PG REF tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=35 l=3.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
 xm3a dn dn VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w={w3} l={l3} ad={0.29*w3} as={0.29*w3} pd={2*w3+0.58} ps={2*w3+0.58}
 xm3b dn dn VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w={w3} l={l3} ad={0.29*w3} as={0.29*w3} pd={2*w3+0.58} ps={2*w3+0.58}
 xm3c dn dn VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w={w3} l={l3} ad={0.29*w3} as={0.29*w3} pd={2*w3+0.58} ps={2*w3+0.58}
