@@ -40,7 +40,7 @@ blocks:
 
 # The regulator's benches at the crossings of the ranges against the locked corners, outside CI
 # (build/crossings/table.md).
-crossings:
+crossings: gds
 	$(PYTHON) tools/crossings.py
 
 clean:

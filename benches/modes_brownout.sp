@@ -1,7 +1,9 @@
-azocorereg modes_brownout: VIN dips to 1.4 V and returns, EN tied to VIN, 0.1 mA
+azocorereg modes_brownout: VIN dips to vlo and returns, EN tied to VIN, 0.1 mA
+* At 1.4 V the VIN-good latch resets; at 1.7 V it stays set and the loop waits in dropout.
 .include spice/azocorereg.spice
 .include benches/harness.inc
-vvin vin_src 0 PWL(0 0 20u {vdd} 150u {vdd} 170u 1.4 220u 1.4 240u {vdd})
+.param vlo=1.4 tret=10u
+vvin vin_src 0 PWL(0 0 20u {vdd} 150u {vdd} 170u {vlo} 220u {vlo} {220u + tret} {vdd})
 rvin vin_src vin 0.5
 ren vin en 1k
 xdut vin 0 en vref vout azocorereg

@@ -119,8 +119,8 @@ ss_cold, stability at every corner and dropout.
 - Attempt 3, PG's DC level matched to the diode's: loads widened so that VSG3 equals the pass
   device's VSG at 5 mA (within 22 mV at tt, ss_cold and ff_hot, `benches/blocks/ea_op.sp`).
   With loads of 45 x 5 um alone: 2.94 mV. With loads of 30 x 5 um and the pair at
-  35 x 2.75 um: 2.83 mV (mean 0.24 mV, sigma 0.86 mV), kept. On the extracted ea the same 40
-  seeds read -2.48 to +2.39 mV (`signoff run signoff/azocorereg.toml`).
+  35 x 2.75 um: 2.83 mV (mean 0.24 mV, sigma 0.86 mV), kept until F12. On the extracted ea
+  the same 40 seeds read -2.48 to +2.39 mV (`signoff run signoff/azocorereg.toml`).
 - Cost: the wider loads overshoot at start-up. While VOUT ramps M1 is off and the diode node
   floats near VIN, and only M1's share of the tail pulls it back through the loads' gates. VOUT
   peaked at 1847 mV at ss_cold with 40 x 5 um loads, so the loads stop at 30 x 5 um (1835 mV,
@@ -136,3 +136,72 @@ ss_cold, stability at every corner and dropout.
   output pole: 49.0 deg at 440 pF and 50.9 deg at 400 pF. The gain margin at 10 mA falls with
   Rz (11.1 dB least, tt), so Rz stops there.
 
+## F12. VOUT overshot 1.9 V on a 7 us VIN ramp with the wide loads
+
+- Seen: the first whole `signoff run` with the modes benches, extracted ea: modes_ramp_peak
+  1907 mV at ff_hot on a 7 us ramp with EN tied to VIN (limit 1900 mV). The same ramp read
+  1868 mV with the 3.75 x 5 um loads (schematic).
+- Cause: the hold lets go at VIN = 2.11 V while VIN still climbs at 0.5 V/us. PG must then
+  follow VIN through Cc, and while M1 was off the diode node sat near VIN; the 30 um loads put
+  eight times the gate capacitance on it, so M4 turns on late.
+- Fix: the loads back to 12 x 5 um with the inputs lengthened to 35 x 3.5 um, which recovers
+  the offset. Trials (`signoff sim ... modes --corner ff_hot --at tramp=7e-6`, stability at
+  ff_hot, 0.1 mA, 440 pF, offset over 40 seeds at tt, all extracted):
+
+  | inputs | loads | peak | PM | offset |
+  |---|---|---|---|---|
+  | 35 x 2.75 | 30 x 5 | 1907 mV | 49.0 deg | 2.48 mV |
+  | 35 x 3 | 20 x 5 | 1882 mV | 49.1 deg | 2.95 mV |
+  | 35 x 3 | 15 x 5 | 1864 mV | 49.5 deg | 3.35 mV |
+  | 35 x 3.5 | 20 x 5 | 1896 mV | 48.0 deg | 2.20 mV |
+  | 35 x 3.5 | 15 x 5 | 1878 mV | 48.4 deg | 2.49 mV |
+  | 35 x 3.5 | 12 x 5 | 1869 mV | 48.6 deg | 2.58 mV |
+  | 35 x 4 | 15 x 5 | 1891 mV | 47.3 deg | 2.57 mV |
+
+  The offset over 40 fixed seeds scatters by about 10 %, more than some of these steps. 35 x 3.5
+  with 12 x 5 um keeps 31 mV under the peak limit and 0.4 mV under the offset limit.
+
+## F13. The window sweep lost the VIN-good latch at ss_cold
+
+- Seen: the same run: output_window 32113 mV at ss_cold, VIN 2.3 V and 26211 mV at 3.0 V;
+  signoff noted an operating point converged only by ngspice's transient fallback.
+- Cause: in the kit's HSPICE mode the DC sweep's first point ran out of Newton iterations and
+  fell back on a transient start with ramped sources, which leaves the latch reset and PG held
+  at VIN; the current sink then drove VOUT negative. The operating point before the sweep had
+  converged normally, and plain ngspice mode converged at every point.
+- Fix: `itl2=500` in the configuration's spice options, so a DC point can finish its Newton
+  iterations. 0.66 mV at ss_cold since. The project's bias and VOUT rows would also catch a
+  bench left in that state.
+
+## F14. The first VIN-good detector sat halfway
+
+- Seen: `benches/blocks/enable_vgood.sp` at tt: one comparator whose tap was chosen by switches
+  in its source legs held its output near 1 V, and the hold let go at 2.36 V, not 2.1 V.
+- Cause: the partly-on switches limited the leg currents in a way that fed back negatively and
+  held a mid state.
+- Fix: two comparators, at 4/7 and 5/7 of VIN, into a set/reset latch: rising 2.106 to
+  2.111 V and falling 1.677 to 1.678 V over the four corners (schematic).
+
+## F15. The dropout sweep wiped the latch
+
+- Seen: `signoff sim signoff/azocorereg.toml dropout --corner ss_cold` read VOUT = 0 from
+  VIN = 2.12 V down once the latch was in, and the figure could not be read.
+- Cause: the DC sweep fell back on stepping at nearly every point (as in F13), which resets the
+  latch.
+- Fix: the dropout bench ramps VIN from 2.3 to 1.72 V over 5.8 ms in a transient. It ends above
+  the 1.68 V take-back, and VOUT falls 2 % long before, so every real crossing is still found.
+  Dropout reads 69.0 mV at ss_cold, as the DC sweep had (70.8 mV) before the ea's last change.
+
+
+## F16. A VIN dip that stops above the take-back overshoots on the way back (open)
+
+- Seen: `signoff sim signoff/azocorereg.toml modes_brownout`, VIN from vdd to 1.7 V, 50 us
+  there and back in 10 us, EN tied to VIN, 0.1 mA, extracted ea: VOUT peaks at 1952 mV (tt),
+  1897 (ss_cold), 1985 (ff_hot), 1931 (fs_hot), against 1900 mV. A dip to 1.4 V peaks at
+  1842 mV at most.
+- Cause: at 1.7 V the latch stays set, so the loop waits in dropout with PG at its floor
+  (0.3 V). On the return PG must climb about 1 V through Cc on the tail current alone, as in
+  the 1 us line step. The take-back cannot move up to cover it: it would need 1.81 V or more,
+  and the dropout crossing at ss_cold and 10 mA is 1.83 V.
+- Fix: none yet. The row modes_dip_peak stays in signoff/pending; the fix is a slew boost on
+  PG, which the line step needs too.
