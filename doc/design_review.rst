@@ -1,0 +1,149 @@
+Design review findings
+======================
+
+The plan was reviewed before the first circuit (DR1 to DR8, and S1 from a second reading of the
+plan) and after the first cut, on the landed regulator and the plan's second phase (DR9 to
+DR18). The enable block's VIN-good input, which gave enable a VREF port that the plan did not
+have, was reviewed on its own, with runs of the regulator (E1, E2). Each row gives the failing
+case as found, its severity, the fix or the reason for none, and the test or run that now
+covers it. A run named ``signoff sim ... BENCH`` is
+``signoff sim signoff/azocorereg.toml BENCH --corner C``; figures are from the extracted ea and
+divider unless a row says schematic.
+
+Severity: *high* breaks a limit of the specification at a corner; *medium* leaves under 3 deg or
+1 dB of margin, or leaves a fault unseen; *low* is a gap in what is measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR1
+     - Loop window closed: PSRR 34.4 to 35.1 dB at ss_cold, PM 30 to 38 deg at ff_hot and
+       0.1 mA, by hand
+     - high
+     - Miller Cc in series with a res_high_po Rz, so the zero tracks UGF over R and C
+       (``spice/cc.spice``)
+     - rows phase_margin and psrr at every corner; stability prints UGF beside PM
+   * - DR2
+     - FB pole at 5 to 7 MHz and mirror pole near 8 MHz, 2.5 to 3.5 deg more at every corner
+     - medium
+     - L3 chosen by ``.noise`` (5 um, mirror pole 21 MHz); the FB pole flattened by the
+       divider's speed-up MIM (DR11)
+     - ``benches/blocks/ea_noise_l3.sp``; stability
+   * - DR3
+     - Tail node at 0.2 to 0.26 V at ss_cold, tail in triode
+     - high
+     - tail units in weak inversion (VDS,sat 66 mV at ss_cold)
+     - row tail_headroom (at least 150 mV, every corner and VIN); ``benches/blocks/ea_op.sp``;
+       dropout with the bias current at the crossing (row bias_dropout)
+   * - DR4
+     - A hand-built copy of the top for Tian's probe hides the top's compensation line
+     - medium
+     - stability is a command bench that splits FB in ``spice/azocorereg.spice`` by name
+     - ``tests/test_loopgain.py``; fault ``cc_to_vss.patch`` fails phase_margin
+   * - DR5
+     - Dropout passes a stuck-on pass device and voids itself under an ideal sink
+     - high
+     - 176 Ohm load, VIN 2.3 to 1.5 V at the pin, VOUT checked at 2.3 V, first fall to 98 %
+     - ``tests/test_dropout.py``; row dropout
+   * - DR6
+     - ``@m[...]`` probes fail on an extracted netlist; a K/f fit reads 1/f power 26 % low
+     - high
+     - sizes from the schematic, currents at nets, white + K/f^alpha fit
+     - not built yet: the model bench (``signoff/pending``, rows noise and model_agreement)
+   * - DR7
+     - A dead bias or the disabled state passes unjudged
+     - high
+     - start-up gated by ENB; bias current and VOUT printed beside every operating point
+     - rows bias_*, vout_*, disabled_*, supply_after_start at every corner
+   * - DR8
+     - EN tied to VIN on a fast ramp lets VOUT ride toward VIN
+     - high
+     - the hold keeps PG at VIN until EN, the bias and VIN are up
+     - modes benches (``benches/modes*.sp``) at every corner: VIN ramps of 1 us to 10 ms with
+       EN tied to VIN, rows modes_ramp_peak (at most 1869 mV, ff_hot, 7 us) and
+       modes_ramp_ready
+   * - S1
+     - Two unity-gain crossings at 10 mA: which margin counts was not said
+     - medium
+     - the least margin over every crossing from 1 Hz to 1 GHz; the bench fails when the
+       gain is above 1 at 1 GHz
+     - ``tests/test_loopgain.py``; stability prints n_cross (one at every corner and load)
+   * - DR9
+     - VIN 2.3 to 3.6 V in 1 us at 10 mA takes VOUT to 2.40 V (ss_cold, schematic)
+     - high
+     - none in this phase: a slew boost is later work; the 10 us edges hold 1.8 V +- 10 %
+     - not built yet: the line bench (``signoff/pending``, line-bench)
+   * - DR10
+     - A 50 ns EN low empties VOUT for 5.7 to 8.9 us
+     - high
+     - EN deglitch: an RC of poly and MIM into a Schmitt inverter in ``spice/enable.spice``
+     - ``benches/modes_en.sp`` and ``modes_toggle.sp`` at every corner: 50 and 200 ns lows move
+       VOUT by under 30 nV (row modes_glitch), a 5 us low turns the regulator off (modes_en_off)
+       and it is ready again within 10 us
+   * - DR11
+     - PM 47.9 deg at ff_hot, 0.1 mA (46.1 deg at 440 pF), before extraction
+     - medium
+     - speed-up MIM of 1.25 pF across Rtop; wire loads of the runs between blocks in the top
+     - stability at 400 pF (row phase_margin) and at 360 and 440 pF (row
+       phase_margin_cload), every corner, extracted core: least 50.5 and 48.6 deg (ff_hot,
+       0.1 mA)
+   * - DR12
+     - PSRR least at 85 C and 2.3 V with high R and C (36.1 dB fs, schematic)
+     - medium
+     - the crossing fs, 2.3 V, 85 C, high R and C is a fourth corner of the project's own
+       configuration
+     - ``make crossings`` (README table); every row at fs_hot, where PSRR reads 37.2 dB
+   * - DR13
+     - 0.1 to 10 mA with 100 ns edges: -371 to -428 mV
+     - medium
+     - none in the circuit: the specification's step has 10 us edges
+     - not built yet: load_step's 1 us and 100 ns figures come with the datasheet
+   * - DR14
+     - A pair fault patching only ``spice/ea.spice`` is lost once the ea is drawn
+     - medium
+     - ``pair_min_area.patch`` patches ``layout/core.py`` and ``spice/ea.spice`` and rebuilds
+       with ``make gds``
+     - the fault in ``signoff run`` fails output_error
+   * - DR15
+     - EN tied to VIN, a 20 us ramp to 3.6 V peaks near 2.0 V at ff_hot
+     - high
+     - a VIN-good input to the hold (rising 1.95 to 2.25 V, falling near 1.7 V)
+     - modes bench ramps of 1 us to 10 ms at every corner, row modes_peak
+   * - DR16
+     - Offset attempts spend phase margin (1.5x pair area, -2.7 deg)
+     - medium
+     - each attempt budgeted at ff_hot, 0.1 mA, 440 pF first
+     - ``doc/failures.md`` F10 to F12 (the attempts, each with its margin at 440 pF); stability
+       at 440 pF, row phase_margin_cload
+   * - DR17
+     - Ready timed from EN fails every slow ramp with EN tied to VIN
+     - medium
+     - on ramps, ready is timed from VIN reaching 2.3 V
+     - modes bench row modes_ready
+   * - DR18
+     - A crossing kept as a corner costs CI a third more
+     - low
+     - one crossing kept (fs_hot); the others stay recorded by ``make crossings``
+     - ``.ci/run`` prints its time; README records it
+   * - E1
+     - EN tied to VIN, VIN dips to 1.70 V (above the 1.68 V take-back) and returns in 10 us:
+       VOUT peaks at 1952 mV (tt) to 1985 mV (ff_hot), PG wound to its floor in dropout
+     - medium
+     - none yet: the take-back cannot rise above the dropout crossing (1.83 V at ss_cold,
+       10 mA); a slew boost on PG is the fix, with DR9
+     - ``benches/modes_brownout.sp`` at vlo = 1.7, row modes_dip_peak, listed in
+       ``signoff/pending``
+   * - E2
+     - With both comparators' VREF inputs tied low the modes rows still passed but for one
+       case by 4 mV: nothing on the regulator read the thresholds
+     - low
+     - a slow VIN fall and rise on the whole regulator prints where the hold lets go and takes
+       PG back
+     - ``benches/modes_vgood.sp``, rows vgood_release (1950 to 2250 mV) and vgood_takeback
+       (1600 to 1800 mV) at every corner
