@@ -150,17 +150,23 @@ sky130A kit under `$PDK_ROOT` are needed too.
 - Tests, as CI runs them (installs the Python packages, then runs the pytests and `signoff run`
   on each configuration in `signoff/`): `bash .ci/run`
 
-Other targets: `make gds` (the drawn core into build/gds/), `make layout-png`
-(doc/core_layout.png from the built GDS), `make crossings` (the crossings run above, about
-10 minutes, outside CI), `make gmid` (the gm/ID tables that the device comments cite, one
-ngspice run a corner, `tools/gmid.py`), `make blocks` (the block benches in `benches/blocks/` at
-tt, through `tools/blocksim.py`); one regulator bench at one corner:
-`signoff sim signoff/azocorereg.toml BENCH --corner tt`.
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make gds` | the drawn core into build/gds/ |
+| `make layout-png` | doc/core_layout.png from the built GDS |
+| `make crossings` | the crossings run above, outside CI (17 minutes here, with other runs sharing the machine) |
+| `make gmid` | the gm/ID tables that the device comments cite, one ngspice run a corner (`tools/gmid.py`) |
+| `make blocks` | the block benches in `benches/blocks/` at tt, through `tools/blocksim.py` |
+
+One regulator bench at one corner: `signoff sim signoff/azocorereg.toml BENCH --corner tt`.
 
 CI (`.ci/run`) installs make and patch with apt-get where they are missing and the Python
 packages of requirements.txt with pip, checks for ngspice, Magic, netgen, KLayout and signoff
 and the sky130A kit, and runs `make test`. On this 8-core machine `make signoff` took 2 min 32 s
-wall, and the whole of `.ci/run` on a clean clone CI_TIME.
+wall, and the whole of `.ci/run` on a clean clone with an empty HOME 2 min 55 s (make test
+173 s).
 
 ## What is not done
 
