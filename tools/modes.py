@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 import series
+from ready import settle
 
 VNOM, BAND = 1.8, 0.030
 VIN_READY = 2.3
@@ -72,18 +73,7 @@ def en_edges(t, en):
 def ready(t, vout, t_ref, vnom=VNOM, band=BAND):
     """Seconds from t_ref until vout stays within vnom +- band (zero if it already is),
     or None if it ends outside."""
-    t, vout = series.sweep(t, vout, 2, +1, "modes: time and VOUT")
-    if not t[0] <= t_ref <= t[-1]:
-        raise ValueError("the reference time lies outside the run")
-    err = np.abs(vout - vnom) - band
-    if err[-1] > 0:
-        return None
-    out = np.nonzero(err > 0)[0]
-    if out.size == 0:
-        return 0.0
-    k = out[-1]
-    a = err[k] / (err[k] - err[k + 1])
-    return max(t[k] + a * (t[k + 1] - t[k]) - t_ref, 0.0)
+    return settle(t, vout, t_ref, vnom, band)
 
 
 def end_deviation(t, vout, span=END_SPAN):

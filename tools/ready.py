@@ -22,20 +22,32 @@ import series
 VNOM, BAND, T_EN = 1.8, 0.030, 50.5e-6
 
 
+def settle(t, v, t_ref, vnom=VNOM, band=BAND):
+    """Seconds from t_ref until v stays within vnom +- band (zero if it always is), or None if
+    it ends outside."""
+    t, v = series.sweep(t, v, 2, +1, "ready: time and VOUT")
+    if not t[0] <= t_ref <= t[-1]:
+        raise ValueError("the reference time lies outside the run")
+    err = np.abs(v - vnom) - band
+    if err[-1] > 0:
+        return None
+    out = np.nonzero(err > 0)[0]
+    if out.size == 0:
+        return 0.0
+    k = out[-1]                         # last point outside; k + 1 is inside
+    a = err[k] / (err[k] - err[k + 1])
+    return max(t[k] + a * (t[k + 1] - t[k]) - t_ref, 0.0)
+
+
 def t_ready(t, v, t_en=T_EN, vnom=VNOM, band=BAND):
     """Seconds from t_en until v stays within vnom +- band, or None if it ends outside."""
     t, v = series.sweep(t, v, 2, +1, "ready: time and VOUT")
     if not t[0] <= t_en < t[-1]:
         raise ValueError("EN's edge lies outside the run")
-    err = np.abs(v - vnom) - band
-    if np.interp(t_en, t, err) <= 0:
+    if np.interp(t_en, t, np.abs(v - vnom) - band) <= 0:
         # the regulator is off until EN rises: a VOUT already in the band there is no start-up
         raise ValueError("VOUT is already within the band when EN rises")
-    if err[-1] > 0:
-        return None
-    k = np.nonzero(err > 0)[0][-1]      # last point outside; k + 1 is inside
-    a = err[k] / (err[k] - err[k + 1])
-    return max(t[k] + a * (t[k + 1] - t[k]) - t_en, 0.0)
+    return settle(t, v, t_en, vnom, band)
 
 
 def read(path):
