@@ -1,5 +1,5 @@
 """Tests of the crossings table (tools/crossings.py): margins to a limit, the least margin over
-the locked corners and at each crossing, and the values file it reads."""
+the sign-off corners and at each crossing, and the values file it reads."""
 import os
 import sys
 

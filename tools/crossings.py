@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""The regulator's benches at the crossings of the specification's ranges, against the three
-locked corners: `make crossings`, outside CI.
+"""The regulator's benches at the crossings of the specification's ranges, against the
+sign-off's own corners: `make crossings`, outside CI.
 
 Writes build/crossings/crossings.toml (the project's configuration plus the crossing corners),
 runs the benches there with `signoff sim`, and writes build/crossings/table.md: for each row, the
 least margin to its limit over the sign-off's corners (the three locked ones and fs_hot, kept
 as a corner because PSRR is least there) and over each crossing. A crossing whose
-margin is below the locked corners' least is marked, and one below zero misses the row.
+margin is below the sign-off corners' least is marked, and one below zero misses the row.
 """
 import csv
 import os
@@ -100,13 +100,13 @@ def summarise(values, bounds, locked):
 
 
 def worse_than(m, locked):
-    """A crossing's margin counts as worse when it is below the locked corners' by more than
+    """A crossing's margin counts as worse when it is below the sign-off corners' by more than
     1 % of theirs, so that leakage-level figures that tie are not listed."""
     return m < locked - 0.01 * abs(locked)
 
 
 def markdown(table, bounds):
-    lines = ["| row | limit | worst of the locked corners | crossings with less margin | misses |",
+    lines = ["| row | limit | worst of the sign-off corners | crossings with less margin | misses |",
              "|---|---|---|---|---|"]
     for row in sorted(table):
         low, high = bounds[row]

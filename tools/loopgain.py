@@ -18,7 +18,8 @@ pm_deg is the least of them, and ugf_khz is the first crossing, n_cross the coun
 
 Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_ILOAD
 set (SIGNOFF_CLOAD, the load capacitance in farads, defaults to 400 pF); gm_db is the least
-gain margin where T is real and negative, ms_db the peak of the sensitivity 1/(1 + T); prints "name = value" lines and exits non-zero when a simulation fails or gives no answer.
+gain margin where T is real and negative, ms_db the peak of the sensitivity 1/(1 + T). It
+prints "name = value" lines and exits non-zero when a simulation fails or gives no answer.
 """
 import math
 import os

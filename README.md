@@ -122,21 +122,25 @@ high R and C (37.4 dB against 38.1 dB at ss_cold), so that crossing is now judge
   3.3 mV of pair offset sigma (a hand figure from the gm/ID table). Here each input is 490 um^2
   (four 35 x 3.5 um units), the area that offset sigma asks for: 0.52 mV for the pair by Pelgrom
   with the kit's 8.2 mV·um. The area is added as length, because width loads FB and the diode
-  node and costs phase margin. The pair stays in weak inversion (gm/ID 18.7 /V at tt).
+  node and costs phase margin. The pair stays in weak inversion (gm/ID 18.7 /V at tt,
+  `benches/blocks/ea_op.sp`, schematic).
 - **Loads.** Their length is set by `.noise` and offset, not by the shortest L that gives gain.
   Relative to the inputs the loads' 1/f term scales as (KFp/KFn)(µp/µn)(L1/L3)^2 (lecture notes
   "Noise Analysis and Modeling", appendix "Noise Analysis Examples", eq. 9.109, there for a
-  PMOS-input stage). `benches/blocks/ea_noise_l3.sp` at tt, W/L held: the loads carry 10.9 %,
-  7.0 % and 4.8 % of the 1/f power at 10 Hz at L3 = 4, 5 and 6 um; L3 = 5 um is kept. Their
-  width sets the diode's VSG against the pass device's, whose difference over the first stage's
-  gain is a systematic offset (0.36 mV at tt with 3.75 um loads, 0.18 mV at 12 um). Wider loads
-  would match better but overshoot on a fast VIN ramp (doc/failures.md, F10 to F12).
-- **Tail.** Six bias units in weak inversion: VDS,sat 72 mV at ss_cold (`benches/blocks/ea_op.sp`)
-  against a tail node of 222 mV there (window bench at 10 mA, VIN 2.3 V; row tail_headroom).
+  PMOS-input stage). `benches/blocks/ea_noise_l3.sp` at tt (schematic), W/L held: the loads
+  carry 10.9 %, 7.0 % and 4.8 % of the 1/f power at 10 Hz at L3 = 4, 5 and 6 um; L3 = 5 um is
+  kept. Their width sets the diode's VSG against the pass device's, whose difference over the
+  first stage's gain is a systematic offset (0.36 mV at tt with 3.75 um loads, 0.18 mV at 12 um,
+  `ea_op.sp`, schematic). Wider loads would match better but overshoot on a fast VIN ramp
+  (doc/failures.md, F10 to F12).
+- **Tail.** Six bias units in weak inversion: VDS,sat 72 mV at ss_cold (`benches/blocks/ea_op.sp`,
+  schematic) against a tail node of 222 mV there (window bench at 10 mA, VIN 2.3 V, row
+  tail_headroom, `make signoff` with the ea extracted).
 - **Compensation.** A speed-up MIM across the divider's top removes most of the FB pole, and the
   margin it returned bought PSRR: six Cc units instead of seven raise the unity-gain frequency,
-  and PSRR at 10 kHz with it, by 1.3 dB, for 5 deg at ff_hot and 0.1 mA. PSRR at fs_hot has the
-  thinner margin of the two limits.
+  and PSRR at 10 kHz with it, by 1.3 dB, for 5 deg at ff_hot and 0.1 mA (stability and psrr
+  benches, schematic, before the core was drawn). PSRR at fs_hot has the thinner margin of the
+  two limits.
 
 ## Set-up and use
 
