@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all main test pytest signoff gds layout-png gmid blocks crossings clean
+.PHONY: all main test pytest signoff gds layout-png model gmid blocks crossings clean
 
 all: main
 
@@ -29,6 +29,10 @@ gds:
 # Both drawn cells side by side, for the datasheet.
 layout-png: gds
 	klayout -zz -r layout/plot.py -rd gds=build/gds -rd png=doc/core_layout.png
+
+# The model of output error and noise at the four corners (build/model/spec/model/*/).
+model: gds
+	signoff sim signoff/azocorereg.toml model --corner tt,ss_cold,ff_hot,fs_hot
 
 # gm/ID sizing tables, one ngspice run a corner (build/gmid/).
 gmid:
