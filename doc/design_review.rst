@@ -135,10 +135,10 @@ Severity: *high* breaks a limit of the specification at a corner; *medium* leave
      - EN tied to VIN, VIN dips to 1.70 V (above the 1.68 V take-back) and returns in 10 us:
        VOUT peaks at 1952 mV (tt) to 1985 mV (ff_hot), PG wound to its floor in dropout
      - medium
-     - none yet: the take-back cannot rise above the dropout crossing (1.83 V at ss_cold,
-       10 mA); a slew boost on PG is the fix, with DR9
-     - ``benches/modes_brownout.sp`` at vlo = 1.7, row modes_dip_peak, listed in
-       ``signoff/pending``
+     - a PG slew boost (``spice/boost.spice``): a comparator on FB against VREF switches a
+       current-limited pull-up onto PG about 25 mV above REF; the take-back could not rise
+       above the dropout crossing (1.83 V at ss_cold, 10 mA)
+     - ``benches/modes_brownout.sp`` at vlo = 1.7, row modes_dip_peak, every corner
    * - E2
      - With both comparators' VREF inputs tied low the modes rows still passed but for one
        case by 4 mV: nothing on the regulator read the thresholds

@@ -193,15 +193,30 @@ ss_cold, stability at every corner and dropout.
   Dropout reads 69.0 mV at ss_cold, as the DC sweep had (70.8 mV) before the ea's last change.
 
 
-## F16. A VIN dip that stops above the take-back overshoots on the way back (open)
+## F16. A VIN dip that stops above the take-back overshot on the way back
 
-- Seen: `signoff sim signoff/azocorereg.toml modes_brownout`, VIN from vdd to 1.7 V, 50 us
-  there and back in 10 us, EN tied to VIN, 0.1 mA, extracted ea: VOUT peaks at 1952 mV (tt),
-  1897 (ss_cold), 1985 (ff_hot), 1931 (fs_hot), against 1900 mV. A dip to 1.4 V peaks at
-  1842 mV at most.
+- Seen: `signoff sim signoff/azocorereg.toml modes_brownout --at vlo=1.7`, VIN from vdd to
+  1.7 V, 50 us there and back in 10 us, EN tied to VIN, 0.1 mA, extracted ea: VOUT peaked at
+  1952 mV (tt), 1897 (ss_cold), 1985 (ff_hot), 1931 (fs_hot), against 1900 mV.
 - Cause: at 1.7 V the latch stays set, so the loop waits in dropout with PG at its floor
-  (0.3 V). On the return PG must climb about 1 V through Cc on the tail current alone, as in
-  the 1 us line step. The take-back cannot move up to cover it: it would need 1.81 V or more,
-  and the dropout crossing at ss_cold and 10 mA is 1.83 V.
-- Fix: none yet. The row modes_dip_peak stays in signoff/pending; the fix is a slew boost on
-  PG, which the line step needs too.
+  (0.3 V). On the return PG must climb about 1 V through Cc on the tail current alone, and the
+  pair only steers its whole tail into PG with about 100 mV of error at FB. The take-back cannot
+  move up to cover it: it would need 1.81 V or more, and the dropout crossing at ss_cold and
+  10 mA is 1.83 V.
+- Fix: a PG slew boost (`spice/boost.spice`), a comparator on FB against VREF that switches a
+  current-limited pull-up onto PG once FB is about 25 mV high. Three sizings were run on the
+  schematic before the kept one, each with a copy of `benches/modes_brownout.sp` at
+  vlo = 1.7 V that also saved PG, the comparator's output and FB, through `tools/blocksim.py`:
+  - a 3/4 threshold with a narrow pair and an unlimited 2 um pull-up: 1940 mV at tt and
+    1969 mV at ff_hot. The pair sat in moderate inversion, so the threshold was 55 mV, not
+    40 mV, and the pull-up then cut the pass device off, so VOUT sagged 130 mV after the peak;
+  - a 2/3 threshold with a 20 x 2 um pair (weak inversion) and a 15 uA limit: 1899, 1917, 1871
+    and 1890 mV (tt, ff_hot, ss_cold, fs_hot);
+  - a 3/5 threshold (25 mV at FB at tt, 20 at ss_cold, 29 at ff_hot): 1892 mV at tt and
+    1909 mV at ff_hot.
+  The kept boost has the 3/5 threshold and a 23 uA limit (at VIN = 1.9 V): 1875, 1888, 1855
+  and 1867 mV on the schematic (tt, ff_hot, ss_cold, fs_hot); with the extracted ea the
+  modes_brownout bench reads 1875, 1855, 1889 and 1867 mV (tt, ss_cold, ff_hot, fs_hot). The pull-up's limiter
+  sits on the VIN side, so PG sees only the small switch. The boost pair's gate area on FB
+  costs 0.9 deg at ff_hot and 0.1 mA (49.6 deg, 47.7 at 440 pF), and the boost draws 8 uA
+  (quiescent 29.6 uA at tt).
