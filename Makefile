@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all main test pytest signoff gds layout-png gmid blocks crossings clean
+.PHONY: all main test pytest signoff gds layout-png plots gmid blocks crossings clean
 
 all: main
 
@@ -29,6 +29,11 @@ gds:
 # Both drawn cells side by side, for the datasheet.
 layout-png: gds
 	klayout -zz -r layout/plot.py -rd gds=build/gds -rd png=doc/core_layout.png
+
+# The datasheet's curves (doc/plots/*.png), each from its bench at tt with the drawn core
+# extracted; the runs are in build/plots/.
+plots: gds layout-png
+	$(PYTHON) tools/plots.py
 
 # gm/ID sizing tables, one ngspice run a corner (build/gmid/).
 gmid:

@@ -6,7 +6,8 @@ azocorereg enable: start-up from EN, the disabled window, and the main function 
 *                 by tools/ready.py (post) from ready.txt
 *   while disabled (40 to 48 us): idis_ua (VIN current), vpg_hold_mv (VIN - PG), vout_dis_mv,
 *   nb_dis_mv; after ready: iq_on_ua (VIN current less the load's), ibias_ua, vout; and
-*   vout_peak_mv, the highest VOUT of the whole run.
+*   vout_peak_mv, the highest VOUT of the whole run. enable.txt (VIN, EN, VOUT) is the
+*   datasheet's start-up curve (tools/plots.py).
 .include spice/azocorereg.spice
 .include benches/harness.inc
 vvin vin_src 0 PWL(0 0 20u {vdd})
@@ -51,5 +52,6 @@ echo "ibias_ua = $&ibias_ua"
 echo "vout = $&vout_op"
 echo "vout_peak_mv = $&vout_peak_mv"
 wrdata ready.txt v(vout)
+wrdata enable.txt v(vin) v(en) v(vout)
 .endc
 .end

@@ -3,6 +3,7 @@ azocorereg psrr: supply rejection at 5 mA
 * VOUT over VIN. EN tied to VIN through 1 kOhm, a 5 mA sink.
 *   psrr_10k_db  -20 log10 |v(vout)/v(vin)| at 10 kHz            (psrr)
 *   psrr_1k_db, psrr_100k_db; ibias_ua, vout at the operating point
+* psrr.txt (frequency, PSRR in dB) is the datasheet's curve (tools/plots.py).
 .include spice/azocorereg.spice
 .include benches/harness.inc
 vvin vin_src 0 dc {vdd} ac 1
@@ -26,5 +27,6 @@ meas ac r100k find rej at=1e5
 echo "psrr_1k_db = $&r1k"
 echo "psrr_10k_db = $&r10k"
 echo "psrr_100k_db = $&r100k"
+wrdata psrr.txt rej
 .endc
 .end

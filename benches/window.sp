@@ -6,6 +6,7 @@ azocorereg window: VOUT over the load range at one VIN
 *   ibias_ua, vout  at 0.1 mA (the operating point the sweep starts from)
 *   tail_vds_mv, vsg3_mv  the ea's tail node and its load's VSG at 10 mA, the end of the sweep
 *                         (headroom, DR3: least at ss_cold, VIN = 2.3 V)
+* window.txt (load current, VOUT) is the datasheet's load regulation curve (tools/plots.py).
 .include spice/azocorereg.spice
 .include benches/harness.inc
 vvin vin_src 0 {vdd}
@@ -32,5 +33,6 @@ echo "vout_dev_mv = $&vout_dev_mv"
 echo "load_reg_mv = $&load_reg_mv"
 echo "tail_vds_mv = $&tail_vds_mv"
 echo "vsg3_mv = $&vsg3_mv"
+wrdata window.txt v(vout)
 .endc
 .end
