@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all main test pytest signoff gds layout-png model gmid blocks crossings clean
+.PHONY: all main test pytest signoff gds layout-png model plots gmid blocks crossings clean
 
 all: main
 
@@ -33,6 +33,11 @@ layout-png: gds
 # The model of output error and noise at the four corners (build/model/spec/model/*/).
 model: gds
 	signoff sim signoff/azocorereg.toml model --corner tt,ss_cold,ff_hot,fs_hot
+
+# The datasheet's curves (doc/plots/*.png), each from its bench at tt with the drawn core
+# extracted; the runs are in build/plots/.
+plots: gds layout-png
+	$(PYTHON) tools/plots.py
 
 # gm/ID sizing tables, one ngspice run a corner (build/gmid/).
 gmid:
