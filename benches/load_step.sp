@@ -1,21 +1,27 @@
-azocorereg load_step: undershoot for a 0.5 -> 5 mA load step with 10 us edges
-* VIN = vdd through 0.5 Ohm, EN tied to VIN through 1 kOhm; from the operating point at 0.5 mA,
-* the sink steps to 5 mA at 50 us (10 us edge) and back at 150 us (10 us edge).
+azocorereg load_step: undershoot for a 0.5 -> 5 mA load step with 10 us edges, and faster steps
+* VIN = vdd through 0.5 Ohm, EN tied to VIN through 1 kOhm; from the operating point at ilow,
+* the sink steps to ihigh at 50 us and back at 150 us, each edge in tedge.
 *   undershoot_mv  VOUT before the step (40 to 50 us) less its least value from 50 to 150 us
 *   overshoot_mv   the greatest value from 150 to 250 us less VOUT before the fall (140 to 150 us)
-*   ibias_ua, vout
+*   ibias_ua, vout   before the step
+* Then 0.1 <-> 10 mA with 1 us and with 100 ns edges, measured the same way (printed only):
+*   undershoot_1u_mv, overshoot_1u_mv, undershoot_100n_mv, overshoot_100n_mv
 .include spice/azocorereg.spice
 .include benches/harness.inc
+.param ilow=0.5m ihigh=5m tedge=10u
 vvin vin_src 0 {vdd}
 rvin vin_src vin 0.5
 ren vin en 1k
 xdut vin 0 en vref vout azocorereg
 cl vout 0 400p
-iload vout 0 PWL(0 0.5m 50u 0.5m 60u 5m 150u 5m 160u 0.5m)
+iload vout 0 PWL(0 {ilow} 50u {ilow} {50u + tedge} {ihigh} 150u {ihigh} {150u + tedge} {ilow})
 .control
 set num_threads=1
-save vout i(vnbp)
+
+* 0.5 <-> 5 mA, 10 us edges
+save vout i(vnbp) @iload[current]
 tran 0.05u 250u 0 0.1u
+set step_10u = $curplot
 meas tran v_pre avg v(vout) from=40u to=50u
 meas tran v_min min v(vout) from=50u to=150u
 meas tran v_hi avg v(vout) from=140u to=150u
@@ -30,5 +36,49 @@ echo "undershoot_mv = $&undershoot_mv"
 echo "overshoot_mv = $&overshoot_mv"
 echo "ibias_ua = $&ibias_ua"
 echo "vout = $&vout_op"
+
+* 0.1 <-> 10 mA, 1 us edges
+alterparam ilow=0.1m
+alterparam ihigh=10m
+alterparam tedge=1u
+reset
+save vout
+tran 0.05u 250u 0 20n
+meas tran v_pre_1u avg v(vout) from=40u to=50u
+meas tran v_min_1u min v(vout) from=50u to=150u
+meas tran v_hi_1u avg v(vout) from=140u to=150u
+meas tran v_max_1u max v(vout) from=150u to=250u
+let undershoot_1u_mv = (v_pre_1u - v_min_1u) * 1000
+let overshoot_1u_mv = (v_max_1u - v_hi_1u) * 1000
+echo "undershoot_1u_mv = $&undershoot_1u_mv"
+echo "overshoot_1u_mv = $&overshoot_1u_mv"
+
+* 0.1 <-> 10 mA, 100 ns edges
+alterparam tedge=100n
+reset
+save vout @iload[current]
+tran 0.05u 250u 0 10n
+set step_100n = $curplot
+meas tran v_pre_100n avg v(vout) from=40u to=50u
+meas tran v_min_100n min v(vout) from=50u to=150u
+meas tran v_hi_100n avg v(vout) from=140u to=150u
+meas tran v_max_100n max v(vout) from=150u to=250u
+let undershoot_100n_mv = (v_pre_100n - v_min_100n) * 1000
+let overshoot_100n_mv = (v_max_100n - v_hi_100n) * 1000
+echo "undershoot_100n_mv = $&undershoot_100n_mv"
+echo "overshoot_100n_mv = $&overshoot_100n_mv"
+
+* waveforms for the datasheet
+set numdgt=6
+setplot new
+let time = vector(1251) * 0.2u
+setscale time
+let vout_10u = interpolate({$step_10u}.v(vout))
+let iload_10u = interpolate({$step_10u}.@iload[current])
+let vout_100n = interpolate({$step_100n}.v(vout))
+let iload_100n = interpolate({$step_100n}.@iload[current])
+set wr_singlescale
+set wr_vecnames
+wrdata load_step.txt vout_10u iload_10u vout_100n iload_100n
 .endc
 .end
