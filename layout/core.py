@@ -15,11 +15,11 @@ UNITS = {
     "cap": ("sky130_fd_pr__cap_mim_m3_1", {"w": 25, "l": 25}),
 }
 
-# one finger a unit, with the guard ring's top and bottom bars strapped in metal1
+# one finger a unit, guard ring bars strapped in metal1
 MOS_OPTIONS = {"nf": 1, "guard": 1, "viagb": 100, "viagt": 100, "viagl": 0, "viagr": 0}
 RES_OPTIONS = {"guard": 1, "viagb": 100, "viagt": 100}
 
-# ea: rows from the top; A and B are the two sides, D a dummy
+# ea rows, top first (A and B the two sides, D a dummy)
 PAIR_ROWS = ["DABBAD", "DBAABD"]
 LOAD_ROWS = ["DABBAD", "DBAABD"]
 TAIL_ROWS = ["DAAAAAAD"]
@@ -54,8 +54,8 @@ TRUNK_PITCH = 2.0
 CHANNEL_GAP = 1.0
 GROUP_GAP = 3.0
 
-# with their guard rings abutted, neighbouring nfet units miss hvntm.2 and resistor units miss
-# rpm.2 by a few hundredths of a micron, so every column is pulled apart and the rings overlap
+# pull every column apart until the guard rings overlap, because abutted rings break hvntm.2
+# between nfet units and rpm.2 between resistor units
 COLUMN_GAP = 0.15
 
 
@@ -321,7 +321,7 @@ def build_ea(units):
         drawing, tail, TAIL_ROWS, {"A": ("VSS", "tail", "NB")}, 0.0, y,
         {"top": ["NB", "VSS", "tail"]}, "VSS")
 
-    # FB and REF change places between the two channels so that each sees the same neighbours
+    # FB and REF swap places between the two channels so both see the same neighbours
     _, y, pair_box = draw_mos_group(
         drawing, pair, PAIR_ROWS, {"A": ("tail", "dn", "FB"), "B": ("tail", "PG", "REF")}, 0.0,
         y + GROUP_GAP,
@@ -346,8 +346,8 @@ def build_divider(units):
     res, cap = units["res"], units["cap"]
     count = len(DIVIDER_ROW)
 
-    # the string from VOUT to VSS: nodes 0 (VOUT) to 12 (VSS), FB at TAP. Top units are taken
-    # from the row's ends inwards and bottom units from its middle outwards, so FB is in the middle
+    # string order, top units from the row's ends inwards and bottom units from the middle
+    # outwards, so that FB lands mid-row
     middle = (count - 1) / 2
     top_units = [index for index, kind in enumerate(DIVIDER_ROW) if kind == "T"]
     bottom_units = [index for index, kind in enumerate(DIVIDER_ROW) if kind == "B"]
@@ -412,7 +412,7 @@ def build_divider(units):
         drawing.rect(M1, x_left, y + bar[1], trunk, y + bar[3])
         drawing.connect("VSS", y, layer=M1)
 
-    # speed-up capacitor beside the string: top plate to FB in metal4, bottom plate to VOUT
+    # speed-up capacitor, top plate to FB in metal4, bottom plate to VOUT
     cap_x = drawing.trunks["VOUT"]["x"] + 4.0
     cap_y = y_base + res.height - cap.height
     drawing.place(cap, cap_x, cap_y)

@@ -32,7 +32,7 @@ view.load_layer_props(layers)
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
-# the thick-oxide marker and the cell boundaries hatch over everything
+# hide the thick-oxide marker and the cell boundaries, which hatch over everything
 hidden = {(75, 20), (235, 4)}
 for layer in view.each_layer():
     if (layer.source_layer, layer.source_datatype) in hidden:

@@ -1,16 +1,11 @@
-* enable: EN deglitch, bias-ready and VIN-good detectors, and the pass-gate hold of azocorereg
-* PG is held at VIN while HG is low, HG = NOR(ENB, VBAD); VBAD is a latch set when VIN is good
-* and the bias ready, and reset when VIN is low or the bias not ready.
 .subckt enable VIN VSS EN VREF NB ENB PG
 
 * deglitch
-* 1 MOhm and 1 pF: lows under 0.9 us never reach ENS, and a 5 us low turns the block off 0.9 to
-* 1.7 us after EN falls (enable_deglitch.sp, four corners, schematic)
+* 1 MOhm and 1 pF, lows under 0.9 us never reach ENS
 xrf EN ENF VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 xcf ENF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* schmitt trigger, ENF -> ENS
-* trips at 0.28 to 0.34 VIN falling and 0.62 to 0.67 VIN rising (enable_deglitch.sp)
+* schmitt trigger, ENF to ENS
 xs1 s1 ENF VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs2 ENS ENF s1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs3 VSS ENS s1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -18,17 +13,15 @@ xs4 s2 ENF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 xs5 ENS ENF s2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs6 VIN ENS s2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* buffers, ENS -> ENI -> ENB
-* l = 1 keeps the crossover current small; ENB drives the bias's switch gates
+* buffers, ENS to ENI to ENB
+* l=1 keeps the crossover current small
 xmp1 ENI ENS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn1 ENI ENS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp2 ENB ENI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn2 ENB ENI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias-ready detector
-* msn copies the bias unit (w=20 l=4) at 0.3 of its width; the pull-up is thirteen long PMOS in
-* series, so the unit current where RDYB falls is 0.2 uA at 2.3 V and 0.6 to 0.75 uA at 3.6 V,
-* against the 1.4 to 2.7 uA the bias gives (enable_thresh.sp)
+* sense at 0.3 of the bias unit, pull-up of thirteen long pmos
 xmsn RDYB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmps1 p1 ENB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmps2 p2 VSS p1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -43,19 +36,16 @@ xmps10 p10 VSS p9 VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 p
 xmps11 p11 VSS p10 VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmps12 p12 VSS p11 VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmps13 RDYB VSS p12 VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* hysteresis: shorts three of the thirteen while not ready
+* hysteresis, three of the thirteen shorted while not ready
 xmph p4 RDY p1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmpr RDYB ENI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* the MIM holds RDYB up on a fast VIN ramp, which the weak pull-up cannot (enable_tied.sp)
+* the MIM holds RDYB up on a fast VIN ramp, which the weak pull-up cannot
 xcrv RDYB VIN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * low trip point, so msn must pull RDYB well down before RDY rises
 xmp3 RDY RDYB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn3 RDY RDYB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vin divider, seven 2 MOhm units, cut while disabled
-* the narrowest poly, for the least area at 0.21 uA from 3.0 V; D4 = 4/7 VIN, D5 = 5/7 VIN.
-* With the comparators the block draws 0.39 uA ready at tt, 0.30 uA more than without
-* (enable_ready.sp).
 xmdv DTOP ENB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrd7 DTOP D6 VSS sky130_fd_pr__res_high_po w=0.35 l=2005
 xrd6 D6 D5 VSS sky130_fd_pr__res_high_po w=0.35 l=2005
@@ -66,10 +56,7 @@ xrd2 D2 D1 VSS sky130_fd_pr__res_high_po w=0.35 l=2005
 xrd1 D1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2005
 
 * vin-good comparators against VREF
-* A trips as VIN rises past 7/4 VREF, B as it falls past 7/5 VREF: 2.106 to 2.111 V and 1.676 to
-* 1.678 V over the four corners, 2.10 to 2.13 V and 1.66 to 1.69 V over ten mismatch seeds at tt
-* (enable_vgood.sp, schematic). Comparing with VREF keeps every start 0.25 VREF above the target.
-* pairs of 16 um2 for offset, long loads so their offset counts less, tails of 1/40 unit
+* 16 um^2 pairs for offset, long loads, tails of 1/40 unit
 xma1 da D4 ta VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xma2 COA VREF ta VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xma3 da da VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -111,11 +98,10 @@ xmnn1 HG ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 xmnn2 HG VBAD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold
-* holds PG within 6 mV of VIN against 5 uA, and within 26 mV from VIN = 1.5 V up on a 1 us ramp
-* at ss_cold (enable_tied.sp); off, it adds 4.5 fF to PG (enable_cpg.sp)
+* w=8 for low VIN on a fast ramp at ss_cold
 xmhold PG HG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* estimated wire load until drawn
+* wire loads until drawn
 cwenb ENB VSS 20f
 cweni ENI VSS 10f
 cwrdyb RDYB VSS 10f

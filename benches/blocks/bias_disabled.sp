@@ -1,8 +1,4 @@
 bias disabled: running core switched off by ENB, held off, then enabled again
-* VIN 0 -> {vdd} in 1 us with ENB low; ENB rises at 30 us and falls at 80 us (1 us edges,
-* through 1 kOhm). Prints NB, the block's supply current and the start-up injector's current
-* over 60..78 us (disabled), and the unit current over the last 5 us (after re-enable).
-* Load on NB as in bias_startup.sp: seven unit copies, drains at VIN.
 .param ton=80u tstop=110u
 .csparam ton={ton}
 .csparam tstop={tstop}
@@ -15,6 +11,7 @@ venb enbs 0 pwl(0 0 30u 0 31u {vdd} {ton} {vdd} {ton+1u} 0)
 renb enbs enb 1k
 xb vinb 0 enb nb bias
 
+* seven unit copies on NB
 vc1 vin d1 0
 xc1 d1 nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xc2 vin nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -1,8 +1,4 @@
 bias mismatch: unit current of one seeded sample (run with --mc --seed N)
-* VIN 0 -> {vdd} in 1 us with ENB low (through 1 kOhm); the current of M0 (the diode unit whose
-* gate is NB) and of one unit copy (w=20 l=4, drain at VIN) over 15..20 us. The copy carries
-* its own mismatch against M0, as each of the amplifier's tail units does; itail is the sum of
-* the six tail copies (the first of them is the one copy).
 .include spice/bias.spice
 
 vsup vsup 0 pwl(0 0 1u {vdd})
@@ -12,6 +8,7 @@ venb enbs 0 0
 renb enbs enb 1k
 xb vinb 0 enb nb bias
 
+* six tail copies, the first of them metered alone
 vtail vin dt 0
 vc1 dt d1 0
 xc1 d1 nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -20,6 +17,7 @@ xc3 dt nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40
 xc4 dt nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xc5 dt nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xc6 dt nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* enable's sense device
 xc7 vin nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 .save i(vc1) i(vtail) i(vblk) v(nb)

@@ -1,9 +1,4 @@
 bias fast start-up: VIN 0 -> {vdd} in 1 us with ENB low from the start, unit current at the end
-* The fast entry of bias_startup.sp: VIN 0 -> {vdd} in tr = 1 us, ENB held low (en0 = 0, through
-* 1 kOhm); start-up time counts from t = 0; the unit current is read over the last 5 us.
-* Low supply: --param vdd=1.9 (overrides the corner's VIN).
-* Load on NB as in the regulator: six unit copies (the amplifier's tail) and one for the enable
-* block's sense, drains fed from VIN; the first copy's current is ibias.
 .param tr=1u ten=50u en0=0 tstop=40u
 .csparam tr={tr}
 .csparam ten={ten}
@@ -13,13 +8,13 @@ bias fast start-up: VIN 0 -> {vdd} in 1 us with ENB low from the start, unit cur
 
 vsup vsup 0 pwl(0 0 {tr} {vdd})
 rsup vsup vin 0.5
-* the block's own supply current, apart from the load copies
+* block supply, without the copies
 vblk vin vinb 0
 venb enbs 0 pwl(0 0 {tr} {vdd*en0} {ten} {vdd*en0} {ten+1u} 0)
 renb enbs enb 1k
 xb vinb 0 enb nb bias
 
-* unit copies on NB (w=20 l=4, as the tail's units)
+* tail copies on NB
 vc1 vin d1 0
 xc1 d1 nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xc2 vin nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -27,7 +22,7 @@ xc3 vin nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=4
 xc4 vin nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xc5 vin nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xc6 vin nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* the enable block's sense device
+* enable's sense device
 xc7 vin nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 .save i(vc1) i(vblk) v(nb) v(enb) v(vin) v(xb.pb) v(xb.nr) v(xb.x) v(xb.p3) v(xb.p4)
@@ -113,7 +108,7 @@ if isupk > -0.5
   let isupk_ua = isupk*1e6
   echo "istartup_peak_ua = $&isupk_ua"
 end
-* disabled window (ENB high, VIN settled): NB and the block's current
+* disabled window
 if en0 > 0.5
   let ta = ten - 15e-6
   let tb = ten - 1e-6

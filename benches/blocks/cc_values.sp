@@ -1,6 +1,5 @@
 cc values: the compensation capacitor and nulling resistor at one corner
-* Cc from the AC current into the capacitor at 1 MHz, Rz from its DC current at 1 V.
-* Same devices as spice/cc.spice, each alone, so the two are read apart.
+* seven units and l=50 are an earlier cut, not spice/cc.spice
 xc a 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=7
 xr b 0 0 sky130_fd_pr__res_high_po w=1.41 l=50
 va a 0 dc 0 ac 1

@@ -1,16 +1,5 @@
 ea open-loop gain from FB to PG with the pass gate as load
-* The error amplifier (spice/ea.spice) driving the pass device (spice/pass.spice), VOUT held
-* at 1.8 V by a source, FB set where the pass device carries 5 mA (a DC sweep, as in
-* ea_op.sp). AC from FB to PG, twice: with the pass gate alone as load, then with a 15 pF
-* capacitor from PG to the held VOUT (a stand-in for the Miller capacitor's load on PG; with
-* VOUT held there is no Miller multiplication). Prints the DC gain, the output pole (-3 dB),
-* the unity-gain frequency and its phase, the capacitance the output pole implies
-* (C = gm1 / (2 pi A0 f_p)), and gm1/(2 pi (Cc + C_pg)) against the measured unity-gain
-* frequency; gm1 from an @m probe (a block bench only).
-* Bias stand-in: one diode-connected nfet unit fed by ib. REF: 1.2 V through 10 kOhm.
-* Run: python3 tools/blocksim.py benches/blocks/ea_ac.sp tt --param ib=2u
-*   (ss_cold: ib=1.6u; ff_hot: ib=2.6u)
-* default: the bias unit current at tt; --param ib=1.6u at ss_cold, ib=2.6u at ff_hot
+* ib 1.6u at ss_cold, 2.6u at ff_hot
 .param ib=2u
 .include spice/ea.spice
 .include spice/pass.spice
@@ -23,6 +12,7 @@ vfb fb 0 dc 1.2 ac 1
 xea vin 0 fb ref nb pg ea
 xpass vin pg vout pass
 vout vout 0 1.8
+* Cc stand-in, no Miller gain with VOUT held
 ccc pg vout 15p
 .control
 set num_threads=1
@@ -30,7 +20,7 @@ dc vfb 1.195 1.207 0.00001
 meas dc fb5 when i(vout)=5m
 let fbset = fb5
 alter vfb dc = fbset
-* first without the 15 pF
+* pass gate alone
 alter ccc capacitance = 1e-18
 op
 let ipass_ma = i(vout)*1e3
@@ -55,7 +45,7 @@ let r_phu = phu
 let r_fue = fu_est
 set s_cpg = "$&cpg_pf"
 echo RESULT no_cc a0 $&a0 a0_db $&a0db fp_hz $&r_fp fu_hz $&r_fu phase_fu_deg $&r_phu c_pg_pf $&cpg_pf fu_gm1_cpg_hz $&r_fue
-* then with 15 pF from PG to the held VOUT
+* with 15 pF from PG to VOUT
 alter ccc capacitance = 15e-12
 ac dec 40 1 1e9
 let h = mag(v(pg))

@@ -1,13 +1,5 @@
 ea input offset over mismatch, one seed a run
-* The error amplifier (spice/ea.spice) driving the pass device (spice/pass.spice), VOUT held at
-* 1.8 V. With the kit's mismatch on (--mc), FB is swept around REF and the input offset is
-* FB - REF where the pass device carries 5 mA (systematic part included). Run 40 fixed seeds at
-* tt, at most two at once, each in its own run folder, e.g.:
-*   for s in $(seq 1 40); do python3 tools/blocksim.py benches/blocks/ea_mc.sp tt --mc \
-*     --seed $s --param ib=2u --tag s$s; done
-* and read "RESULT vos_mv" from build/blocks/ea_mc-tt-s<N>/run.log.
-* Bias stand-in: one diode-connected nfet unit fed by ib. REF: 1.2 V through 10 kOhm.
-* default: the bias unit current at tt; --param ib=1.6u at ss_cold, ib=2.6u at ff_hot
+* ib 1.6u at ss_cold, 2.6u at ff_hot
 .param ib=2u
 .include spice/ea.spice
 .include spice/pass.spice

@@ -1,12 +1,7 @@
 ea input-referred noise at the pass device's 5 mA point
-* .noise of the error amplifier (spice/ea.spice) from FB to PG, PG loaded by the pass device
-* (spice/pass.spice) with VOUT held at 1.8 V; FB is first set where the pass device carries
-* 5 mA (a DC sweep, as in ea_op.sp). Prints the input-referred density at 10 Hz, 1 kHz and
-* 100 kHz (with and without the bench's 10 kOhm REF resistor), and each group's share of the
-* flicker (1/f) power: inputs M1/M2, loads M3/M4, tail M5.
-* Default solver (KLU breaks .noise). Bias stand-in: one diode-connected nfet unit fed by ib.
-* Run: python3 tools/blocksim.py benches/blocks/ea_noise.sp tt --param ib=2u
-* default: the bias unit current at tt; --param ib=1.6u at ss_cold, ib=2.6u at ff_hot
+* default solver, since KLU breaks .noise
+
+* ib 1.6u at ss_cold, 2.6u at ff_hot
 .param ib=2u
 .include spice/ea.spice
 .include spice/pass.spice
@@ -28,7 +23,7 @@ alter vfb dc = fbset
 op
 let ipass_ma = i(vout)*1e3
 echo RESULT fb_v $&v(fb) ipass_ma $&ipass_ma
-* 20 points a decade from 10 Hz: index 0 = 10 Hz, 40 = 1 kHz, 80 = 100 kHz
+* 20 points a decade, so index 0 is 10 Hz, 40 is 1 kHz and 80 is 100 kHz
 noise v(pg) vfb dec 20 10 1e6 1
 setplot noise1
 let tot2 = onoise_spectrum^2

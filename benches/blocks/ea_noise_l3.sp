@@ -1,16 +1,12 @@
 ea load-length comparison: the loads' share of the 1/f power and offset against L3
-* A copy of spice/ea.spice (subckt ea_l3 below) whose load units M3/M4 take w = w3, l = l3 from
-* the command line; everything else as in spice/ea.spice. With w3/l3 held at 0.75 (gm3/gm1
-* about 0.3), it shows how the loads' share of the flicker power, their offset term
-* (Pelgrom, kit pfet coefficient 12 mV*um), VSG3 and the mirror pole (the -3 dB frequency of
-* the diode node dn, driven from FB) move with L3. At l3 = 5 w3 = 12 it is spice/ea.spice.
-* Run, e.g.:
-*   python3 tools/blocksim.py benches/blocks/ea_noise_l3.sp tt --param ib=2u --param l3=4 --param w3=3 --tag l4
-* Default solver (KLU breaks .noise).
-* default: the bias unit current at tt; --param ib=1.6u at ss_cold, ib=2.6u at ff_hot
+* default solver, since KLU breaks .noise
+
+* ib 1.6u at ss_cold, 2.6u at ff_hot
 .param ib=2u
-* default: the chosen loads (spice/ea.spice); --param l3=... w3=... for the comparison
+* chosen loads by default
 .param l3=5 w3=12
+
+* copy of spice/ea.spice with the loads as parameters, held equal by tests/test_ea_copy.py
 .subckt ea_l3 VIN VSS FB REF NB PG
 xm1a dn FB tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=35 l=3.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
 xm1b dn FB tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=35 l=3.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
@@ -35,6 +31,7 @@ xm5d tail NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.5
 xm5e tail NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm5f tail NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends ea_l3
+
 .include spice/pass.spice
 vin vin 0 {vdd}
 ibias vin nb {ib}

@@ -1,17 +1,5 @@
 ea operating point at the pass device's 5 mA point
-* The error amplifier (spice/ea.spice) driving the pass device (spice/pass.spice) with VOUT
-* held at 1.8 V by a source. FB is swept around REF; the 5 mA point is where the pass device
-* carries 5 mA, i.e. where PG sits at the pass device's VSG for 5 mA. There the bench prints:
-* FB - REF (systematic offset), dPG/dFB (DC gain), the tail current, gm1, gm3 (@m probes: a
-* block bench only), VSG3, the tail VDS and M5's VDS,sat, and PG's usable swing (the PG values
-* where dPG/dFB falls to 10 % of its peak).
-* Bias stand-in: one diode-connected nfet unit (w = 20 l = 4, as the bias block's) fed by ib.
-* REF: 1.2 V through 10 kOhm.
-* Run (ib: 2 uA at tt, 1.6 uA at ss_cold, 2.6 uA at ff_hot):
-*   python3 tools/blocksim.py benches/blocks/ea_op.sp tt --param ib=2u
-*   python3 tools/blocksim.py benches/blocks/ea_op.sp ss_cold --param ib=1.6u
-*   python3 tools/blocksim.py benches/blocks/ea_op.sp ff_hot --param ib=2.6u
-* default: the bias unit current at tt; --param ib=1.6u at ss_cold, ib=2.6u at ff_hot
+* ib 1.6u at ss_cold, 2.6u at ff_hot
 .param ib=2u
 .include spice/ea.spice
 .include spice/pass.spice
@@ -26,7 +14,7 @@ xpass vin pg vout pass
 vout vout 0 1.8
 .control
 set num_threads=1
-* coarse sweep: PG over the whole FB range, for the swing
+* coarse sweep, for the swing
 dc vfb 1.14 1.26 0.0002
 let gdc = deriv(v(pg))
 let gpk = vecmax(gdc)
@@ -39,7 +27,7 @@ set s_pglo = "$&pg_lo"
 set s_pghi = "$&pg_hi"
 set s_pgmin = "$&pg_min"
 set s_pgmax = "$&pg_max"
-* fine sweep around the 5 mA point
+* fine sweep at 5 mA
 dc vfb 1.195 1.207 0.00001
 let gf = deriv(v(pg))
 meas dc fb5 when i(vout)=5m
@@ -83,7 +71,7 @@ let vds5 = v(xea.tail)
 let vdsat5 = @m.xea.xm5a.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let vgs1 = v(fb) - v(xea.tail)
 let a0_est = gm1/gds24
-* offset sigma by Pelgrom from the unit areas in spice/ea.spice (read back from the devices)
+* Pelgrom offset from the unit areas
 let a1 = 4*@m.xea.xm1a.msky130_fd_pr__nfet_g5v0d10v5[w]*@m.xea.xm1a.msky130_fd_pr__nfet_g5v0d10v5[l]*1e12
 let a3 = 4*@m.xea.xm3a.msky130_fd_pr__pfet_g5v0d10v5[w]*@m.xea.xm3a.msky130_fd_pr__pfet_g5v0d10v5[l]*1e12
 let sig_mv = sqrt(2*8.2^2/a1 + (gm3/gm1)^2*2*12^2/a3)

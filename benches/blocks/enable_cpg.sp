@@ -1,20 +1,17 @@
 enable: capacitance the hold device adds to PG, ready (hold off) and disabled (hold on)
-* VIN = {vdd}; EN high; the bias stand-in unit (w=20 l=4) at 2 uA, so the block is ready and the
-* hold is off. PG is driven by a source at VIN - 1.2 V (the pass gate's working level) with a
-* 1 V AC part; the block's PG pin current over j*2*pi*f is the capacitance it adds to PG.
-* The second run takes EN low (hold on) with PG at VIN - 0.1 V, for comparison.
-* A second copy (xen2) has its NB pin on a copy of the stand-in's V(NB) plus a 1 V AC part:
-* the capacitance the detector adds to NB (ready state).
 .include spice/enable.spice
 .param ven=1 vsh=0
 vin vin 0 {vdd}
 ven en 0 {ven*vdd}
 vref vref 0 1.2
 xen vin 0 en vref nb enb pg enable
+* stand-in bias
 xu nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 ib 0 nb 2u
 xnbo nb enb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PG at its working level, with 1 V of AC
 vpg pg 0 dc {vdd-1.2+vsh} ac 1
+* second copy for the capacitance on NB
 xen2 vin 0 en vref nb2 enb2 pg2 enable
 enb2 nb2x 0 nb 0 1
 vnb2 nb2 nb2x dc 0 ac 0

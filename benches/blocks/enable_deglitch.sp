@@ -1,6 +1,4 @@
 enable deglitch: EN low pulses of 50 ns, 200 ns, 400 ns and 5 us, then a slow EN ramp
-* EN through 1 kOhm with 10 ns edges; from 300 us a slow fall and rise for the trigger's
-* thresholds. ENB is printed as a share of VIN.
 .include spice/enable.spice
 vin vin 0 pwl(0 0 10u {vdd})
 ven en_src 0 pwl(0 0 10u {vdd}
@@ -12,6 +10,7 @@ ven en_src 0 pwl(0 0 10u {vdd}
 ren en_src en 1k
 vref vref 0 1.2
 xen vin 0 en vref nb enb pg enable
+* stand-in bias
 xu nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 ib 0 nb 2u
 xnbo nb enb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

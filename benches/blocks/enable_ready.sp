@@ -1,17 +1,7 @@
 enable ready sequence: VIN ramp with EN low, EN rise, bias stand-in up, EN pulse, bias down
-* VIN ramps 0 -> {vdd} in 20 us with EN low; EN rises at 50 us (1 kOhm, 1 us edges). The bias
-* stand-in is the bias's diode-connected NMOS unit (w=20 l=4) fed by a current that ramps
-* 0 -> 2 uA from 60 to 80 us and back to 0 from 150 to 170 us, with the bias's NB pull-down
-* (an NMOS gated by ENB) and the amplifier tail's six unit gates on NB. EN falls at 110 us and
-* rises again at 120 us (the stand-in's NB collapses and returns, as the bias would).
-* PG load: 3 pF to VIN and a 5 uA NMOS sink (the amplifier pulling PG down), always on, so the
-* hold is seen to win while not ready and to let go once ready.
-* Figures: VIN - V(PG) while disabled, ENB levels, the unit current and V(NB) where the hold
-* lets go and takes PG back (on this 0.1 uA/us ramp; enable_thresh.sp gives the slow-ramp
-* thresholds), release and re-hold times, and the block's own supply current in each state.
 .include spice/enable.spice
 vin vin 0 pwl(0 0 20u {vdd})
-* i(vmi): all the block takes from VIN; i(vpg): the part it gives to PG through the hold
+* i(vmi) is all the block draws, i(vpg) the part that flows to PG through the hold
 vmi vin vinb 0
 vpg pgb pg 0
 ven enx 0 pwl(0 0 50u 0 51u {vdd} 110u {vdd} 111u 0 120u 0 121u {vdd})
@@ -24,7 +14,7 @@ ib 0 nb pwl(0 0 60u 0 80u 2u 150u 2u 170u 0)
 xnbo nb enb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail vt nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
 vt vt 0 0.3
-* the bias's switch gates on ENB (a few tens of fF)
+* bias switch gates on ENB
 cenb enb 0 30f
 * stand-in PG load
 cpg pg vin 3p
@@ -37,7 +27,7 @@ tran 10n 200u
 let vd = v(vin) - v(pg)
 let hgd = v(xen.hg) - v(vin)/2
 let iblk = i(vmi) - i(vpg)
-* disabled (EN low): during the VIN ramp from VIN = 1.5 V, and in the quiet window
+* disabled
 meas tran t15 when v(vin)=1.5 rise=1
 meas tran vd_ramp_max max vd from=t15 to=20u
 meas tran vd_dis_max max vd from=20u to=49u
@@ -49,18 +39,18 @@ meas tran iq_dis avg iblk from=30u to=49u
 meas tran vd_en_max max vd from=50u to=60u
 meas tran enb_en find v(enb) at=58u
 meas tran iq_en_off avg iblk from=53u to=60u
-* ready: HG (hold gate) crosses VIN/2 rising; PG let go when VIN - V(PG) passes 0.3 V
+* ready
 meas tran t_hg_up when hgd=0 rise=1 from=55u
 meas tran nb_up find v(nb) when hgd=0 rise=1 from=55u
 meas tran t_pg_rel when vd=0.3 rise=1 td=55u
 meas tran nb_top find v(nb) at=105u
 meas tran iq_rdy avg iblk from=90u to=109u
-* EN pulse low at 110 us: hold back on, PG back within 0.1 V of VIN
+* EN low pulse
 meas tran t_hg_en when hgd=0 fall=1 from=100u
 meas tran t_pg_back when vd=0.1 fall=1 td=110u
 meas tran iq_pulse avg iblk from=113u to=119u
 meas tran t_hg_up2 when hgd=0 rise=1 from=115u
-* bias ramps back down from 150 us
+* bias ramping down
 meas tran t_hg_dn when hgd=0 fall=1 from=140u
 meas tran nb_dn find v(nb) when hgd=0 fall=1 from=140u
 meas tran vd_end find vd at=199u

@@ -1,9 +1,4 @@
 enable ready threshold: bias stand-in ramped slowly up and down, EN high
-* EN tied to VIN (1 kOhm); VIN ramps to {vdd} in 10 us. The stand-in unit (w=20 l=4) current
-* ramps 0 -> 3 uA over 30 ms and back to 0 over 30 ms (0.1 nA/us, slow enough that RDYB's own
-* slew moves the thresholds by about 15 nA at most; a DC sweep is not used because ngspice's
-* sweep jumps between the two states of the hysteresis). Printed: the unit current and V(NB)
-* where the hold lets go (rising) and takes PG back (falling), and the supply current while ready.
 .include spice/enable.spice
 vin vin 0 pwl(0 0 10u {vdd})
 vmi vin vinb 0
@@ -11,7 +6,9 @@ vpg pgb pg 0
 ren vin en 1k
 vref vref 0 1.2
 xen vinb 0 en vref nb enb pgb enable
+* stand-in bias
 xu nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* a slow ramp, not a DC sweep, which jumps between the hysteresis states
 ib 0 nbs pwl(0 0 100u 0 30.1m 3u 60.1m 0)
 vib nbs nb 0
 xnbo nb enb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -31,7 +28,7 @@ meas tran iu_up find i(vib) when hgd=0 rise=1 from=100u
 meas tran nb_up find v(nb) when hgd=0 rise=1 from=100u
 meas tran iu_dn find i(vib) when hgd=0 fall=1 from=100u
 meas tran nb_dn find v(nb) when hgd=0 fall=1 from=100u
-* supply current while ready at unit currents of 1.6, 2 and 2.6 uA (rising ramp)
+* supply current while ready
 meas tran iq_rdy16 find iblk at=16.1m
 meas tran iq_rdy20 find iblk at=20.1m
 meas tran iq_rdy26 find iblk at=26.1m

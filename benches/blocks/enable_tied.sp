@@ -1,7 +1,4 @@
 enable with EN tied to VIN: 1 us VIN ramp, bias stand-in from 5 us
-* VIN ramps 0 -> {vdd} in 1 us; EN is tied to VIN through 1 kOhm. The bias stand-in (unit w=20
-* l=4) gets 0 -> 2 uA from 5 to 6 us. PG load: 3 pF to VIN and a 5 uA NMOS sink, always on.
-* PG must stay within about 0.1 V of VIN until NB is up, then be let go.
 .include spice/enable.spice
 vin vin 0 pwl(0 0 1u {vdd})
 vmi vin vinb 0
@@ -9,12 +6,14 @@ vpg pgb pg 0
 ren vin en 1k
 vref vref 0 1.2
 xen vinb 0 en vref nb enb pgb enable
+* stand-in bias
 xu nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 ib 0 nb pwl(0 0 5u 0 6u 2u)
 xnbo nb enb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail vt nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
 vt vt 0 0.3
 cenb enb 0 30f
+* PG load
 cpg pg vin 3p
 isk 0 sk 5u
 xsk sk sk 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -24,9 +23,7 @@ set num_threads=1
 tran 2n 12u
 let vd = v(vin) - v(pg)
 let hgd = v(xen.hg) - v(vin)/2
-* VIN - V(PG) at points of the ramp, and its largest value overall and from VIN = 1.5 V on
-* (below about 1.2 V neither the hold nor the pass device, the same PMOS, can conduct much;
-* the stand-in sink is an ideal 5 uA, which the amplifier cannot draw with its tail off)
+* PG during the ramp
 meas tran vd_at_0v8 find vd when v(vin)=0.8 rise=1
 meas tran vd_at_1v2 find vd when v(vin)=1.2 rise=1
 meas tran vd_at_1v5 find vd when v(vin)=1.5 rise=1
@@ -35,10 +32,10 @@ meas tran vd_max_all max vd from=0 to=5u
 meas tran t15 when v(vin)=1.5 rise=1
 meas tran vd_max_15 max vd from=t15 to=5u
 meas tran vd_4u9 find vd at=4.9u
-* the hold's gate stays low (hold on) during the ramp; ENB is low (EN tied high)
+* hold gate and ENB during the ramp
 meas tran hg_max max v(xen.hg) from=0 to=5u
 meas tran enb_4u9 find v(enb) at=4.9u
-* ready: HG crosses VIN/2; PG let go when VIN - V(PG) passes 0.3 V (stand-in at 2 uA by 6 us)
+* ready
 meas tran t_hg_up when hgd=0 rise=1
 meas tran nb_up find v(nb) when hgd=0 rise=1
 meas tran t_pg_rel when vd=0.3 rise=1 td=1u

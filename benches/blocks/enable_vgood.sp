@@ -1,6 +1,4 @@
 enable vin-good thresholds: VIN ramped slowly up and down, EN tied to VIN, the bias block on NB
-* About 1 mV/us, slow against the divider's few microseconds. The ea's six tail units load NB;
-* PG has 3 pF to VIN and a 5 uA sink. Crossings are taken at VIN/2.
 .include spice/enable.spice
 .include spice/bias.spice
 vin vin 0 pwl(0 0 2m 2.6 4m 2.6 6m 1.2)
@@ -12,6 +10,7 @@ xen vinb 0 en vref nb enb pg enable
 xbias vin 0 enb nb bias
 xtail vt nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
 vt vt 0 0.3
+* PG load
 cpg pg vin 3p
 isk 0 sk 5u
 xsk sk sk 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

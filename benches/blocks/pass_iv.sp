@@ -1,8 +1,4 @@
 pass device: one finger's current at the dropout point
-* One finger of spice/pass.spice (pfet_g5v0d10v5 w = 50 l = 0.5), source at VIN = 2.3 V,
-* VSD = 0.2 V (the dropout budget's), gate swept. Prints the finger's current at VSG = 1.5 V
-* and at VSG = 1.8 V (VIN - 0.5 V at 2.3 V). Run at ss_cold, where headroom is least:
-*   python3 tools/blocksim.py benches/blocks/pass_iv.sp ss_cold
 xp d g s s sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 vs s 0 2.3
 vg g 0 0.5

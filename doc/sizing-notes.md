@@ -1,0 +1,423 @@
+# Sizing notes
+
+azocorereg regulates VOUT at 1.8 V from a VIN of 2.3 to 3.6 V, for loads of 0.1 to 10 mA into the
+core's own 400 pF. The divider returns FB = 2/3 VOUT to the error amplifier (ea), whose output PG
+drives the gate of the PMOS pass device. Because the pass stage inverts, FB drives the ea input on
+the diode side of its mirror. The cc block (Cc in series with the nulling resistor Rz) is a Miller
+compensation from PG to VOUT. The enable block holds PG at VIN, which keeps the pass device off,
+until EN is high, the bias is up and VIN is good (judged against VREF).
+
+The top netlist (`spice/azocorereg.spice`) contains only the instances and the estimated wire loads
+of FB and PG between blocks. Each block is a separate file in `spice/`, and the sign-off reads those
+files.
+
+| port | function |
+|---|---|
+| VIN | supply, the battery rail |
+| VSS | ground |
+| EN | enable, a VIN-domain level, active high |
+| VREF | 1.2 V reference |
+| VOUT | regulated output |
+
+| block | ports, in order |
+|---|---|
+| enable | VIN VSS EN VREF NB ENB PG |
+| bias | VIN VSS ENB NB |
+| ea | VIN VSS FB REF NB PG |
+| pass | VIN PG VOUT |
+| cc | PG VOUT VSS |
+| divider | VOUT FB VSS |
+
+Each figure below is given with the testbench or run that produced it. The block testbenches in
+`benches/blocks/` simulate the schematic netlists of `spice/` through `tools/blocksim.py`, so their
+figures are schematic. A testbench is run at one corner (tt, ss_cold, ff_hot or fs_hot) as
+
+```
+python3 tools/blocksim.py benches/blocks/BENCH.sp CORNER [--param name=value] [--mc --seed N] [--tag TAG]
+```
+
+and its output is kept in `build/blocks/BENCH-CORNER[-TAG]/run.log`. Setting `--param vdd=...`
+overrides the VIN of the corner. The gm/ID figures are from the tables of `make gmid`
+(`tools/gmid.py`), quoted by corner, device and channel length.
+
+## ea
+
+The ea is an NMOS pair (M1 on FB, M2 on REF) with a PMOS current-mirror load (M3, the diode on node
+dn, and M4 on PG) and an NMOS tail (M5) mirrored from NB. Matched devices are separate unit
+instances, because the kit's `mult` does not multiply current and copies made with `m` share one
+mismatch draw. Junctions are as = ad = 0.29 W and ps = pd = 2 W + 0.58 um on all units.
+
+The block figures of this section come from `ea_op.sp` and `ea_noise_l3.sp` at the 5 mA point of the
+pass device with VOUT held at 1.8 V, on the schematic. The regulator figures come from `signoff sim
+signoff/azocorereg.toml BENCH` with the drawn ea extracted, except the area trade of the input pair,
+as noted there.
+
+### Input pair
+
+The pair is sized for offset, not for headroom. Sized for headroom at gm/ID = 16 and L = 1 um, it
+would need only 12 um^2 a side, for a pair offset sigma of about 3.3 mV. Four 35 x 3.5 um units a
+side (490 um^2) give 0.52 mV by Pelgrom with the kit's coefficient of 8.2 mV um.
+
+The area was added as length, because width loads FB and dn. Making the area 1.5 times larger cost
+3.9 deg of phase margin at ff_hot and 0.1 mA as width, and 2.4 deg as length. That comparison was
+made with the earlier 35 x 2 um pair, on the schematic stability bench (`doc/failures.md`, F10).
+
+The pair runs at an ID/W of 0.042 uA/um, in weak inversion, with gm/ID = 18.7 /V at tt.
+
+### Mirror load
+
+The load length L3 = 5 um was chosen from `.noise` and offset. At W3 = 12 um the loads carry 7.0 %
+of the 1/f power at 10 Hz and add 0.60 mV of offset by Pelgrom. With W3/L3 kept, the share at other
+lengths is as follows (`ea_noise_l3.sp`).
+
+| L3 | loads' share of the 1/f power at 10 Hz |
+|---|---|
+| 4 um | 10.9 % |
+| 5 um | 7.0 % |
+| 6 um | 4.8 % |
+
+The width W3 sets VSG3 against the VSG of the pass device at 5 mA. PG sits at the latter, and the
+difference over the first stage's gain is a systematic offset. That offset is 0.36 mV at tt with
+3.75 um loads and 0.18 mV with 12 um loads, where VSG3 is 1.19 V, 97 mV above the VSG of the pass
+device.
+
+Wider loads match better, but the diode node then recovers slowly after a start-up or a VIN ramp,
+while M1 is off and dn sits near VIN. On a 7 us ramp at ff_hot the modes bench peaked at 1907 mV
+with 30 um loads and at 1869 mV with 12 um loads, against the 1900 mV limit.
+
+The mirror pole is at 17 MHz, and gm3/gm1 is 0.55.
+
+### Tail
+
+The tail is six copies of the bias unit, 11.7 uA at tt, in weak inversion. At ss_cold its VDS,sat is
+72 mV against a tail node of 211 mV (`ea_op.sp`).
+
+### Testbenches
+
+In each ea testbench the ea drives the pass device (`spice/pass.spice`) with VOUT held at 1.8 V by a
+source, and FB is first set by a DC sweep where the pass device carries 5 mA. The bias is a
+stand-in, one diode-connected nfet unit (w = 20 l = 4, as in the bias block) fed by the current ib,
+and REF is 1.2 V through 10 kOhm. The parameter ib is 2 uA (the default, the bias unit's current at
+tt), 1.6 uA at ss_cold and 2.6 uA at ff_hot. gm1 and gm3 are read from `@m` probes, which work in
+block testbenches only.
+
+| testbench | what it runs and prints |
+|---|---|
+| `ea_op.sp` | FB swept around REF. At the 5 mA point (PG at the VSG of the pass device for 5 mA) it prints FB - REF (the systematic offset), dPG/dFB (the DC gain), the tail current, gm1, gm3, VSG3, the tail VDS, the VDS,sat of M5 and the usable swing of PG (the PG values where dPG/dFB falls to 10 % of its peak). |
+| `ea_ac.sp` | AC from FB to PG, first with the pass gate alone as load, then with 15 pF from PG to the held VOUT. The capacitor stands in for the Miller capacitor's load on PG, and with VOUT held there is no Miller multiplication. Prints the DC gain, the output pole (-3 dB), the unity-gain frequency and its phase, the capacitance that the output pole implies, C = gm1/(2 pi A0 fp), and gm1/(2 pi (Cc + C_pg)) against the measured unity-gain frequency. |
+| `ea_noise.sp` | `.noise` from FB to PG. Prints the input-referred density at 10 Hz, 1 kHz and 100 kHz, with and without the 10 kOhm REF resistor, and the share of the flicker power of each group (inputs M1 and M2, loads M3 and M4, tail M5). |
+| `ea_noise_l3.sp` | A copy of the ea (subcircuit ea_l3) whose load units take w = w3 and l = l3 from the command line. With w3/l3 held at 0.75 (gm3/gm1 about 0.3) it shows how the loads' share of the flicker power, their offset term (Pelgrom, kit pfet coefficient 12 mV um), VSG3 and the mirror pole (the -3 dB frequency of dn, driven from FB) move with L3. At l3 = 5 and w3 = 12 it is `spice/ea.spice`, which `tests/test_ea_copy.py` checks. |
+| `ea_mc.sp` | With the kit's mismatch on (`--mc`), FB is swept around REF and the input offset is FB - REF where the pass device carries 5 mA, systematic part included. One seed a run. |
+
+`ea_noise.sp` and `ea_noise_l3.sp` use the default solver, because KLU breaks `.noise`. Typical runs
+are
+
+```
+python3 tools/blocksim.py benches/blocks/ea_op.sp tt --param ib=2u
+python3 tools/blocksim.py benches/blocks/ea_op.sp ss_cold --param ib=1.6u
+python3 tools/blocksim.py benches/blocks/ea_op.sp ff_hot --param ib=2.6u
+python3 tools/blocksim.py benches/blocks/ea_ac.sp tt --param ib=2u
+python3 tools/blocksim.py benches/blocks/ea_noise.sp tt --param ib=2u
+python3 tools/blocksim.py benches/blocks/ea_noise_l3.sp tt --param ib=2u --param l3=4 --param w3=3 --tag l4
+```
+
+The offset is run over 40 fixed seeds at tt, at most two at once, each in a separate run folder. The
+result is the line `RESULT vos_mv` in `build/blocks/ea_mc-tt-sN/run.log`.
+
+```
+for s in $(seq 1 40); do python3 tools/blocksim.py benches/blocks/ea_mc.sp tt --mc \
+  --seed $s --param ib=2u --tag s$s; done
+```
+
+## bias
+
+The bias is a constant-gm current reference, a beta multiplier in weak inversion. ENB is a
+VIN-domain level that disables the block when high, and NB is the gate of the bias unit that the
+other blocks copy. The bias is not drawn, and all figures in this section are from its schematic.
+
+### Core and output
+
+M1 (two units, diode-connected, gate NBC) and M2 (eight units, K = 4) share NBC, and R sits in the
+source of M2. The PMOS mirror (M3 with M3c on the diode side, M4 with M4c) forces equal branch
+currents, 1 uA each at tt. With the NMOS units in weak inversion, V(NR) = I R is a multiple of VT
+ln K, which makes I PTAT over R. A weak-inversion device fed from NB then has a gm of about
+ln(K)/(n R), which is nearly constant over temperature and VIN and follows the corner of R, as the
+Cc of the compensation does. The kit's model gives V(NR) = 52.6 mV at tt, which is 1.47 VT ln 4,
+because the sources of M2 ride on R with their bodies at VSS.
+
+M5a and M5b (two units of M4, cascoded like it) feed 2 uA at tt into M0, the diode-connected unit
+nfet (w = 20 l = 4) whose gate is NB. The ea's tail (six units) and the enable block's sense device
+copy M0 with the same unit. The block draws 1 + 1 + 2 = 4 uA at tt, and nothing else draws once the
+core is up.
+
+M0 stands apart from the core so that its Vth does not count twice, once in the core's current and
+once against each copy. Both arrangements below draw the same 4 uA and were run over 40 seeds at tt,
+the second in `bias_mismatch.sp`.
+
+| arrangement | one copy | six-unit tail | core | M0 |
+|---|---|---|---|---|
+| M0 as the core's diode (a two-branch cell at 2 uA) | 3.7 % | | 2.0 % | |
+| core at 1 uA in ten units, M0 apart | 2.9 % | 2.5 % | | 1.3 % |
+
+The table gives sigma(I)/I.
+
+### Device sizes
+
+The core NMOS are all w = 20 l = 4, the unit of the interface between blocks. They are separate
+instances of the same W/L and model bin. K = 8/2 = 4 is therefore exact, each unit is a mismatch
+draw of its own, and the ten units can be drawn in common centroid. sigma(Vth) is
+8.2 mV/sqrt(80) = 0.92 mV a unit, which gives 0.65 mV for M1 (two units) and 0.33 mV for M2 (eight
+units). L = 4 um keeps DIBL low, which matters because the VDS of M2 swings with VIN. The gm/ID
+table at tt (nfet, L = 4) gives gm/ID = 16 at 0.10 uA/um. At 0.5 uA a unit, that is 0.025 uA/um, the
+units sit near the peak of 18.5 /V, in weak inversion at tt, deeper at ss_cold (0.017 uA/um) and at
+the peak at ff_hot.
+
+R is a res_high_po of w = 1.41 l = 232, about 54 kOhm (325 Ohm/sq, 165 squares plus its head). It is
+set so that one unit copy of NB carries 2.0 uA at tt and 3.0 V (`bias_startup.sp`). The width is
+that of the divider's units, and R is drawn folded. Its mismatch is 2.06e-2/sqrt(1.41 x
+232) = 0.11 %. The body goes to VSS.
+
+The PMOS mirror uses self-cascoded units with all gates on PB. M3, M4 and M5 are w = 10 l = 20, the
+kit's longest bin, in moderate to strong inversion, where the low gm/ID helps matching
+(sigma(Vth) = 12 mV/sqrt(200) = 0.85 mV a unit). The gm/ID table at tt (pfet, L = 16) gives
+gm/ID = 8 at 0.065 uA/um, and at 1 uA in 10 um (0.1 uA/um) gm/ID is about 7.
+
+The cascodes M3c, M4c and M5c are w = 20 l = 1 in weak inversion (gm/ID table at tt, pfet, L = 1,
+gm/ID = 16 at 0.23 uA/um, here 0.05 uA/um). They sit below the l = 20 devices with the same gate.
+Because their VSG is the lower, M3, M4 and M5 all run at VSD = VSG(M3) - VSG(M3c), whatever VIN is.
+That VSD is 0.36 V at tt and 0.26 V at ss_cold, at 2.3 and 1.9 V alike, and the cascodes take the
+swing of VIN. The current of M0 moves 1.5 % from VIN = 2.3 to 3.6 V at tt (`bias_startup.sp`), while
+the VDS of M2 still follows VIN. A two-branch version with plain M3 and M4 (M4 at VSD = VIN - V(NB))
+moved 4.1 % over the same range. Each cascode has its body at its source, in a separate well, to
+avoid body effect eating into that VSD. PB is VIN - VSG(M3), as with a plain diode, and the headroom
+of M2 is unchanged.
+
+M0 carries 2 uA in 20 um, an ID/W of 0.10 uA/um, where the gm/ID table at tt (nfet, L = 4) gives
+gm/ID = 16.
+
+### Disable
+
+With ENB high, Mdn pulls NB and Mdc pulls NBC to VSS, which turns M0, M1 and M2 off, and Mpu pulls
+PB to VIN, which turns all PMOS off. The branches then carry only leakage. Mss cuts the start-up
+path at its source so that it does not fight the pull-downs. The gate of Mpu is ENB inverted by a
+local CMOS inverter of minimum-area devices, which draws no static current.
+
+The switches are w = 1 l = 1. At |VGS| = VIN they sink or source far more than the 1 to 2 uA they
+stop, and they leak pA when off. Mpu is needed because without it PB creeps up toward VIN only as
+the PMOS subthreshold current decays. In the two-branch version this drew 2.6 nA from 30 to 48 us
+after ENB rose, at tt.
+
+### Start-up
+
+Node X is held at VSS by Msr while the block is disabled, and by Cx on a fast VIN ramp. With ENB low
+and X low, Msi injects current from VIN, through Mss, into NBC, which turns on M1 and M2. As soon as
+the PMOS mirror conducts, Msx charges X to VIN and Msi turns off. Msx has its gate on PB and the
+size of M3, and carries a copy of the current of M3, about 1 uA while X charges. It then sits in
+triode at VSD = 0 and draws nothing. Msr resets X while ENB is high, so every enable starts from a
+low X. If the core were to stop while enabled, X would discharge only by leakage, and the next
+enable (ENB high, then low) would restart it.
+
+Msi is w = 1 l = 4. That keeps the kick to a 19 uA peak (tt at 3.6 V, ff_hot) for about a
+microsecond, and still starts the core at VIN = 1.9 V at ss_cold (a 2.8 uA peak, with |Vtp| about
+1.2 V). Cx is about 100 fF (a 7 x 7 um MIM), several times the gate overlap of Msi and Msx to VIN,
+so that a fast VIN ramp with ENB already low does not couple X up and leave the injector off.
+
+The wire loads are estimates until the block is drawn. The largest is 50 fF on NB, which runs to the
+ea's tail and to the enable block.
+
+### Testbenches
+
+Each bias testbench loads NB as the regulator does, with six unit copies for the ea's tail and one
+for the enable block's sense device, their drains fed from VIN. The current of the first copy is
+printed as ibias. ENB is driven through 1 kOhm. The low-supply case is run with `--param vdd=1.9`.
+
+| testbench | what it runs and prints |
+|---|---|
+| `bias_startup.sp` | VIN rises from 0 to vdd in tr = 20 us with ENB following VIN (disabled). ENB falls at ten = 50 us with a 1 us edge. The unit current is read over the last 5 us before tstop, along with the start-up time, the current of M0, the block's supply current, V(NR), the voltages across M2, M4 and M4c, the injector's current, and NB and the supply current while disabled. |
+| `bias_startup_fast.sp` | The same testbench with VIN up in tr = 1 us and ENB low from the start (en0 = 0). The start-up time counts from t = 0. |
+| `bias_disabled.sp` | VIN up in 1 us with ENB low, ENB rising at 30 us and falling at 80 us (1 us edges). Prints NB, the block's supply current and the injector's current over 60 to 78 us (disabled), and the unit current over the last 5 us (after the re-enable). |
+| `bias_mismatch.sp` | One seeded sample (`--mc --seed N`). VIN up in 1 us with ENB low. Prints the current of M0 and of one unit copy over 15 to 20 us. The copy has an independent mismatch against M0, as each tail unit of the ea does. itail is the sum of the six tail copies, the first of which is the one copy. |
+
+## pass
+
+The pass device is a PMOS common source. VIN is its source and n-well, PG its gate (driven by the
+ea) and VOUT its drain.
+
+It is sized for dropout, against the specification's limit of 250 mV at 10 mA and ss_cold. At
+ss_cold and VSD = 0.2 V, one finger of W = 50 um and L = 0.5 um carries 0.29 mA at VSG = 1.5 V and
+0.59 mA at VSG = 1.8 V, which is VIN - 0.5 V at VIN = 2.3 V (`pass_iv.sp` at ss_cold). Sixty fingers
+(W = 3 mm) carry 17 mA at VSG = 1.5 V, a margin of 1.7 on 10 mA, so dropout is set here and not by
+the amplifier's swing. The regulator's dropout bench read 70.8 mV at 10 mA and ss_cold. Note that
+`doc/failures.md` (F15) records 70.8 mV for the earlier DC-sweep form of that bench and 69.0 mV for
+the present transient form.
+
+L = 0.5 um is the kit's least for g5v0d10v5 and keeps the gate capacitance least for that current,
+3.6 pF at 5 mA (`ea_ac.sp`). The gm/ID table at ss_cold (pfet, L = 0.5) gives gm/ID = 8 at
+ID/W = 3.89 uA/um with |VDS| = 1 V. At 10 mA the 3 mm device runs at 3.3 uA/um, in strong inversion,
+where the VSG margin above sets its width.
+
+The fingers share one gate and one mismatch draw (`m = 60`), which is acceptable because nothing
+here is matched. The kit's `mult` only scales the mismatch and does not multiply the current, while
+`m` does. Each finger has a 0.29 um source and drain extension on each side (as = ad = 0.29 W). The
+estimated wire load is 50 fF from PG to VIN, the gate strap over the VIN strap along 3 mm of
+fingers.
+
+`pass_iv.sp` simulates one finger with its source at VIN = 2.3 V and VSD = 0.2 V (the dropout
+budget's), with the gate swept. It prints the finger's current at VSG = 1.5 V and 1.8 V, and is run
+at ss_cold, where headroom is least.
+
+```
+python3 tools/blocksim.py benches/blocks/pass_iv.sp ss_cold
+```
+
+## cc
+
+Cc is six 30 x 30 um MIM units, 10.9 pF at tt, 12.2 pF at ss_cold and 9.6 pF at ff_hot. Seven units
+gave 57.2 deg at ff_hot and 0.1 mA but only 36.8 dB of PSRR at ss_cold. Six units trade 5 deg for
+1.3 dB. The divider section gives the stability run behind the 57.2 deg.
+
+Rz is a res_high_po of 14.6 kOhm (w = 1.41 l = 62). Its zero tracks the unity-gain frequency over
+the R and C corners and lifts the light-load margin. Its length was swept with the 30 um mirror
+loads and the extracted ea. The phase margin was read at ff_hot, 0.1 mA and 440 pF, and the gain
+margin at 10 mA.
+
+| Rz length | phase margin | gain margin at 10 mA |
+|---|---|---|
+| 50 um | 45.9 deg | |
+| 56 um | 47.5 deg | 12.3 dB |
+| 62 um | 49.0 deg | 11.5 dB |
+| 68 um | 50.3 deg | 10.8 dB |
+
+l = 62 um was kept because the gain margin falls as the phase margin rises. With the final ea the
+phase margin there is 48.6 deg, and the least gain margin is 9.8 dB at tt, 10 mA and 440 pF. The
+node between Cc and Rz carries an estimated 20 fF of wire load.
+
+`cc_values.sp` reads Cc from the AC current into the capacitor at 1 MHz and Rz from its DC current
+at 1 V, each device alone so that the two are read apart. Note that it still holds seven Cc units
+and an Rz of l = 50 um, the sizes of an earlier cut, and reads 12.7 pF and 11.8 kOhm at tt.
+
+## divider
+
+The divider takes VOUT = 1.8 V to FB = 1.2 V, a gain of 1.5 from FB to VOUT. It is twelve identical
+res_high_po units, four in series on top (VOUT to FB) and eight below (FB to VSS). The ratio
+Rbot/(Rtop + Rbot) = 8/12 = 2/3 is set by the unit count alone, heads included. The process and
+temperature shifts of the sheet resistance therefore cancel in the ratio.
+
+A unit is w = 1.41 um and l = 108 um, about 25 kOhm (325 Ohm/sq body plus its head). The 300 kOhm
+string draws 6 uA at 1.8 V (5.96 uA at tt in `divider_op.sp`), the current the specification gives
+the divider. The kit's res_high_po mismatch coefficient, 2.06e-2/sqrt(W L), gives 0.167 % a unit.
+The ratio then has sigma(ratio)/ratio = (Rtop/Rall) x 0.167 % x sqrt(1/4 + 1/8) = 0.034 %, which is
+0.6 mV at VOUT against a budget of 0.1 %. The well terminal of each poly body goes to VSS. The units
+are separate instances, so that each is a mismatch draw of its own, because the kit's `mult` does
+not multiply.
+
+A 1.25 pF speed-up MIM (Cf, 25 x 25 um) across the top is about three times C_FB and keeps the
+divider flat past the loop's crossover. It raised the phase margin at ff_hot and 0.1 mA from 47.9 to
+57.2 deg with seven Cc units (stability bench, schematic). The margin then bought one Cc unit less,
+for 52.1 deg there with six. The bottom plate of Cf, which has the larger stray capacitance, is on
+VOUT.
+
+`divider_op.sp` solves the operating point with 1.8 V on VOUT and prints V(FB) and the supply
+current.
+
+## enable
+
+The enable block deglitches EN, detects that the bias is ready and that VIN is good, and holds the
+pass gate. The hold PMOS keeps PG at VIN while HG is low, where HG = NOR(ENB, VBAD). VBAD comes from
+a latch (VGOOD = NAND(SETB, VBAD), VBAD = NAND(RSTB, VGOOD)) that is set when VIN is good and the
+bias is ready, and reset when VIN is low or the bias is not ready. All figures in this section are
+from block testbenches, on the schematic.
+
+### EN path
+
+The deglitch is 1 MOhm (a 0.35 x 1000 um res_high_po) and 1 pF (a 22 x 22 um MIM). EN lows under
+0.9 us never reach ENS, and a 5 us low turns the block off 0.9 to 1.7 us after EN falls
+(`enable_deglitch.sp`, four corners). The Schmitt trigger trips at 0.28 to 0.34 VIN falling and 0.62
+to 0.67 VIN rising (`enable_deglitch.sp`). The buffers from ENS to ENI and ENB use l = 1 to keep the
+crossover current small, and ENB drives the switch gates of the bias.
+
+### Bias-ready detector
+
+The sense device msn copies the bias unit (w = 20 l = 4) at 0.3 of its width. Its pull-up is
+thirteen long PMOS (w = 0.42 l = 20) in series, so the unit current at which RDYB falls is 0.2 uA at
+2.3 V and 0.6 to 0.75 uA at 3.6 V, against the 1.4 to 2.7 uA that the bias gives
+(`enable_thresh.sp`). A PMOS gated by RDY shorts three of the thirteen while the bias is not ready,
+which gives the detector its hysteresis. A 7 x 7 um MIM from RDYB to VIN holds RDYB up on a fast VIN
+ramp, which the weak pull-up cannot do (`enable_tied.sp`). The inverter from RDYB to RDY has a low
+trip point, and msn must pull RDYB well down before RDY rises.
+
+### VIN-good detector
+
+A string of seven 2 MOhm units of the narrowest poly divides VIN, for the least area at 0.21 uA from
+3.0 V. A PMOS cuts it while the block is disabled. The taps are D4 = 4/7 VIN and D5 = 5/7 VIN.
+Comparator A trips as VIN rises past 7/4 VREF and comparator B as it falls past 7/5 VREF. Because
+the comparison is made against VREF, every start begins 0.25 VREF above the target.
+
+| threshold | over the four corners | over ten mismatch seeds at tt |
+|---|---|---|
+| A, VIN rising | 2.106 to 2.111 V | 2.10 to 2.13 V |
+| B, VIN falling | 1.676 to 1.678 V | 1.66 to 1.69 V |
+
+These come from `enable_vgood.sp`. The comparator pairs are 16 um^2 (4 x 4 um) for offset, the loads
+are long (2 x 8 um) so that their offset counts less, and each tail is 1/40 of a bias unit (w = 1
+l = 8). With the comparators the block draws 0.39 uA when ready at tt, 0.30 uA more than without
+them (`enable_ready.sp`).
+
+The set and reset gates also take RDY. A bias that is not ready then resets the latch whatever the
+unbiased comparators read.
+
+### Hold
+
+The hold device is w = 8 l = 0.5. It holds PG within 6 mV of VIN against 5 uA, and within 26 mV from
+VIN = 1.5 V up on a 1 us ramp at ss_cold (`enable_tied.sp`). When off it adds 4.5 fF to PG
+(`enable_cpg.sp`). The wire loads of the block are estimates until it is drawn.
+
+### Testbenches
+
+The bias is a stand-in, the diode-connected NMOS unit of the bias (w = 20 l = 4) fed by a current
+source, except in `enable_vgood.sp`, which uses the bias block itself. Where the testbench includes
+them, the bias's NB pull-down (an NMOS gated by ENB) and the gates of the ea's six tail units load
+NB. The PG load is 3 pF to VIN and a 5 uA NMOS sink that stands for the ea pulling PG down, always
+on, in `enable_ready.sp`, `enable_thresh.sp`, `enable_tied.sp` and `enable_vgood.sp`. EN is driven
+through 1 kOhm except in `enable_cpg.sp`.
+
+| testbench | what it runs and prints |
+|---|---|
+| `enable_deglitch.sp` | EN low pulses of 50 ns, 200 ns, 400 ns and 5 us with 10 ns edges, then from 300 us a slow fall and rise of EN for the trigger's thresholds. ENB is printed as a share of VIN. |
+| `enable_ready.sp` | VIN rises from 0 to vdd in 20 us with EN low, and EN rises at 50 us with a 1 us edge. The stand-in current ramps from 0 to 2 uA between 60 and 80 us and back to 0 between 150 and 170 us. EN falls at 110 us and rises again at 120 us, and the stand-in's NB collapses and returns as the bias would. The hold is seen to win while the block is not ready and to let go once it is. Prints VIN - V(PG) while disabled, the ENB levels, the unit current and V(NB) where the hold lets go and takes PG back (on this 0.1 uA/us ramp), the release and re-hold times, and the block's supply current in each state. |
+| `enable_thresh.sp` | EN tied to VIN, VIN up in 10 us. The stand-in current ramps from 0 to 3 uA over 30 ms and back to 0 over 30 ms (0.1 nA/us), slow enough that the slew of RDYB moves the thresholds by about 15 nA at most. Prints the unit current and V(NB) where the hold lets go (rising) and takes PG back (falling), and the supply current while ready at unit currents of 1.6, 2 and 2.6 uA on the rising ramp. |
+| `enable_tied.sp` | EN tied to VIN, VIN up in 1 us, and the stand-in current from 0 to 2 uA between 5 and 6 us. PG must stay within about 0.1 V of VIN until NB is up, then be let go. Prints VIN - V(PG) at points of the ramp and its largest value overall and from VIN = 1.5 V on, the hold gate and ENB during the ramp, and the release. |
+| `enable_vgood.sp` | EN tied to VIN and the bias block on NB. VIN ramps up to 2.6 V and down to 1.2 V at about 1 mV/us, slow against the few microseconds of the VIN divider. Crossings are taken at VIN/2. |
+| `enable_cpg.sp` | VIN at vdd, EN high and the stand-in at 2 uA, with the block ready and the hold off. PG is driven by a source at VIN - 1.2 V (the pass gate's working level) with 1 V of AC, and the PG pin current over j 2 pi f is the capacitance the block adds to PG. A second run takes EN low (hold on) with PG at VIN - 0.1 V. A second copy of the block has its NB pin on a copy of the stand-in's V(NB) plus 1 V of AC, for the capacitance the detector adds to NB while ready. |
+
+`enable_thresh.sp` ramps the current slowly in a transient instead of sweeping it at DC, because the
+DC sweep of ngspice jumps between the two states of the hysteresis. `enable_tied.sp` also reads PG
+from VIN = 1.5 V on, because below about 1.2 V neither the hold nor the pass device (the same kind
+of PMOS) can conduct much, and the stand-in sink is an ideal 5 uA, which the ea cannot draw with its
+tail off. The release is taken where HG crosses VIN/2 and where VIN - V(PG) passes 0.3 V.
+
+## layout
+
+`layout/core.py` draws the ea and the divider from unit devices that Magic's sky130 generators make,
+one finger a unit, with the top and bottom bars of the guard ring strapped in metal1. The unit sizes
+are those of `spice/ea.spice` and `spice/divider.spice`, and the two must change together.
+
+In the ea, the pair and the loads are each two rows, DABBAD over DBAABD, where A and B are the two
+sides and D a dummy. The tail is one row, DAAAAAAD. FB and REF swap places between the two routing
+channels of the pair, so that each sees the same neighbours. Each row of guard ring bars has one
+metal1 rail across it, and the outer two rails are joined to the ring's trunk. One n-well covers the
+loads, and one thick-oxide marker covers the whole cell.
+
+The divider row is DBBTBBTTBBTBBD, where T is a unit on the VOUT side of the tap, B a unit on the
+VSS side and D a dummy. The string from VOUT to VSS takes the top units from the ends of the row
+inwards and the bottom units from its middle outwards, so that FB is in the middle. The speed-up
+capacitor is placed beside the string, with its top plate to FB in metal4 and its bottom plate to
+VOUT.
+
+Each unit column is pulled 0.15 um apart so that neighbouring guard rings overlap. With the rings
+abutted, the nfet units break hvntm.2 and the resistor units break rpm.2. In the first layout the
+hvntm shapes of neighbouring units were 0.68 um apart against a rule of 0.70 um, and the rpm shapes
+0.73 um apart against 0.84 um (`doc/failures.md`, F9).
+
+`layout/plot.py` places both cells side by side for the datasheet (`make layout-png`). It hides the
+thick-oxide marker and the cell boundaries, which hatch over everything.
