@@ -104,15 +104,36 @@ def test_run_folder_follows_signoff():
     assert plots.run_folder("out", "modes", {"tramp": "2e-5"}).endswith("modes/tt_tramp_2e-05")
 
 
-# drawings from synthetic runs of the benches not yet in this branch
+# drawings from synthetic runs
+
+def named(tmp_path, name, columns, t, *values):
+    rows = "".join(" ".join(f"{x:.6e}" for x in row) + "\n" for row in zip(t, *values))
+    return write(tmp_path, name, " ".join(["time"] + columns) + "\n" + rows)
+
+
+def test_named_table_reads_back_and_checks_its_names(tmp_path):
+    t = np.linspace(0, 1e-5, 12)
+    path = named(tmp_path, "line.txt", ["vin_10u", "vout_10u"], t, 2.3 + t * 1e5, 1.8 - t)
+    time, (vin, vout) = plots.read_named(path, ["vin_10u", "vout_10u"])
+    assert time[-1] == pytest.approx(1e-5) and vin[-1] == pytest.approx(3.3)
+    with pytest.raises(plots.PlotError, match="columns"):
+        plots.read_named(path, ["vout_10u", "vin_10u"])
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.read_named(str(tmp_path / "none.txt"), ["vin_10u"])
+    bad = write(tmp_path, "bad.txt", "time vin_10u\n1 2\nx y\n")
+    with pytest.raises(plots.PlotError):
+        plots.read_named(bad, ["vin_10u"])
+
 
 def test_line_and_load_step_draw(tmp_path):
     t = np.linspace(0, 200e-6, 401)
     vin = np.interp(t, [0, 50e-6, 60e-6, 150e-6, 160e-6], [2.3, 2.3, 3.6, 3.6, 2.3])
     vout = 1.8 + 0.02 * np.exp(-((t - 55e-6) / 5e-6) ** 2)
     load = np.interp(t, [0, 50e-6, 60e-6, 150e-6, 160e-6], [0.5e-3, 0.5e-3, 5e-3, 5e-3, 0.5e-3])
-    wrdata(tmp_path, "line.txt", t, vin, vout)
-    wrdata(tmp_path, "load_step.txt", t, vout, load)
+    named(tmp_path, "line.txt", ["vin_10u", "vout_10u", "vin_1u", "vout_1u"], t,
+          vin, vout, vin, vout)
+    named(tmp_path, "load_step.txt", ["vout_10u", "iload_10u", "vout_100n", "iload_100n"], t,
+          vout, load, vout, load)
     runs = [({}, str(tmp_path))]
     plots.draw_line(runs, str(tmp_path / "line.png"))
     plots.draw_load_step(runs, str(tmp_path / "load_step.png"))

@@ -7,7 +7,7 @@ sky130.lib.spice sections, sets .temp and .param vdd, and runs ngspice in a run 
 own, build/blocks/<bench>-<corner>[-<tag>], where the deck's relative paths (spice/...) resolve
 through a link to the project's spice/ folder.
 
-Usage: python3 tools/blocksim.py benches/blocks/bias_op.sp [tt|ss_cold|ff_hot] [--seed N] [--mc]
+Usage: python3 tools/blocksim.py benches/blocks/bias_startup.sp [tt|ss_cold|ff_hot] [--seed N] [--mc]
        [--param name=value ...] [--tag TAG]
 --mc turns on the kit's mismatch (MC_MM_SWITCH=1); --seed sets ngspice's seed (default 1).
 Prints ngspice's output; exits non-zero when ngspice fails or prints an error.

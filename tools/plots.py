@@ -19,8 +19,8 @@ vectors has 2n columns, and every scale column must be the same.
 | window.txt    | window    | load current (A), VOUT (V)                                 |
 | enable.txt    | enable    | t (s), VIN (V), t, EN (V), t, VOUT (V)                     |
 | modes.txt     | modes     | t (s), VIN source (V), t, EN (V), t, VOUT (V)              |
-| line.txt      | line      | t (s), VIN (V), t, VOUT (V)                                |
-| load_step.txt | load_step | t (s), VOUT (V), t, load current (A)                       |
+| line.txt      | line      | a name line, then t (s) and VIN, VOUT for 10 us and 1 us   |
+| load_step.txt | load_step | a name line, then t (s) and VOUT, load (A) for 10 us, 100 ns |
 | noise.txt     | model     | a '#' line, then f (Hz), model and .noise density (V^2/Hz) |
 """
 import itertools
@@ -79,6 +79,26 @@ def read_vectors(path, count, least=10):
     if np.any(np.diff(scale) <= 0):
         raise PlotError(f"{path}: the scale does not rise")
     return scale, [data[:, 2 * k + 1] for k in range(count)]
+
+
+def read_named(path, names, least=10):
+    """A table whose first line names its columns, `time` and then `names`, in that order;
+    the columns after time as a list."""
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: missing")
+    with open(path) as f:
+        header = f.readline().split()
+    if header != ["time"] + list(names):
+        raise PlotError(f"{path}: columns {header}, expected {['time'] + list(names)}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as e:
+        raise PlotError(f"{path}: garbled ({e})") from None
+    if data.shape[1] != len(names) + 1 or data.shape[0] < least or not np.all(np.isfinite(data)):
+        raise PlotError(f"{path}: expected {len(names) + 1} finite columns, got {data.shape}")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise PlotError(f"{path}: time does not rise")
+    return data[:, 0], [data[:, k + 1] for k in range(len(names))]
 
 
 def read_noise(path):
@@ -278,15 +298,37 @@ def draw_ramp(runs, png):
     save(fig, png)
 
 
+def draw_two_cases(t, cases, ylabel, scale, heading, png):
+    """Two columns, one a case given as (name, stimulus, VOUT): the stimulus over VOUT."""
+    time, label = time_axis(t)
+    fig, axes = figure(2, 2, sharex=True)
+    for column, (name, stimulus, vout) in enumerate(cases):
+        axes[0, column].plot(time, stimulus * scale)
+        axes[1, column].plot(time, vout, color="C2")
+        axes[0, column].set_title(name)
+        axes[1, column].set_xlabel(label)
+    axes[0, 0].set_ylabel(ylabel)
+    axes[1, 0].set_ylabel("VOUT (V)")
+    fig.suptitle(heading)
+    for ax in axes.flat:
+        ax.grid(True, linewidth=0.3)
+    save(fig, png)
+
+
 def draw_line(runs, png):
-    t, (vin, vout) = read_vectors(os.path.join(runs[0][1], "line.txt"), 2)
-    draw_stimulus_and_vout(t, [("VIN", vin)], "VIN (V)", vout, title("line", "5 mA"), png)
+    t, (vin_10u, vout_10u, vin_1u, vout_1u) = read_named(
+        os.path.join(runs[0][1], "line.txt"), ["vin_10u", "vout_10u", "vin_1u", "vout_1u"])
+    draw_two_cases(t, [("10 us edges", vin_10u, vout_10u), ("1 us edges", vin_1u, vout_1u)],
+                   "VIN (V)", 1.0, title("line", "5 mA"), png)
 
 
 def draw_load_step(runs, png):
-    t, (vout, load) = read_vectors(os.path.join(runs[0][1], "load_step.txt"), 2)
-    draw_stimulus_and_vout(t, [("load", load * 1e3)], "load current (mA)", vout,
-                           title("load_step", "load transient"), png)
+    t, (vout_10u, load_10u, vout_100n, load_100n) = read_named(
+        os.path.join(runs[0][1], "load_step.txt"),
+        ["vout_10u", "iload_10u", "vout_100n", "iload_100n"])
+    draw_two_cases(t, [("0.5 to 5 mA, 10 us edges", load_10u, vout_10u),
+                       ("0.1 to 10 mA, 100 ns edges", load_100n, vout_100n)],
+                   "load current (mA)", 1e3, title("load_step", "load transients"), png)
 
 
 def draw_noise(runs, png):

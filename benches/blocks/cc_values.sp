@@ -1,7 +1,7 @@
 cc values: the compensation capacitor and nulling resistor at one corner
-* seven units and l=50 are an earlier cut, not spice/cc.spice
-xc a 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=7
-xr b 0 0 sky130_fd_pr__res_high_po w=1.41 l=50
+* the devices of spice/cc.spice
+xc a 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
+xr b 0 0 sky130_fd_pr__res_high_po w=1.41 l=62
 va a 0 dc 0 ac 1
 vb b 0 dc 1
 .control
