@@ -1,16 +1,18 @@
 azocorereg line: VIN steps 2.3 <-> 3.6 V with 10 us and 1 us edges, and a 0.3 V sag, at 5 mA
-* VIN steps from vfrom to vto at 20 us and back at 70 us, each edge in tedge. Its levels are the
-* supply range's ends, so the corner's vdd is not used.
-* sag_dev_mv is the larger move of VOUT from its level before the sag, negative when VOUT falls.
 .include spice/azocorereg.spice
 .include benches/harness.inc
+
+* VIN steps at 20 us and back at 70 us
+* the levels are the supply range's ends and ignore the corner's vdd
 .param vfrom=2.3 vto=3.6 tedge=10u
 vvin vin_src 0 PWL(0 {vfrom} 20u {vfrom} {20u + tedge} {vto} 70u {vto} {70u + tedge} {vfrom})
 rvin vin_src vin 0.5
 ren vin en 1k
+
 xdut vin 0 en vref vout azocorereg
 cl vout 0 400p
 iload vout 0 5m
+
 .control
 set num_threads=1
 
@@ -45,7 +47,7 @@ let vout_min_1u_mv = vo_min_1u * 1000
 echo "vout_max_1u_mv = $&vout_max_1u_mv"
 echo "vout_min_1u_mv = $&vout_min_1u_mv"
 
-* sag
+* 0.3 V sag to 2.3 V
 alterparam vfrom=2.6
 alterparam vto=2.3
 alterparam tedge=1u
@@ -55,6 +57,7 @@ tran 0.2u 130u 0 20n
 meas tran vo_pre_sag avg v(vout) from=10u to=20u
 meas tran vo_max_sag max v(vout) from=20u to=130u
 meas tran vo_min_sag min v(vout) from=20u to=130u
+* the larger move, negative when VOUT falls
 let rise = vo_max_sag - vo_pre_sag
 let fall = vo_pre_sag - vo_min_sag
 if fall > rise

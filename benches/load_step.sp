@@ -1,20 +1,18 @@
 azocorereg load_step: undershoot for a 0.5 -> 5 mA load step with 10 us edges, and faster steps
-* VIN = vdd through 0.5 Ohm, EN tied to VIN through 1 kOhm; from the operating point at ilow,
-* the sink steps to ihigh at 50 us and back at 150 us, each edge in tedge.
-*   undershoot_mv  VOUT before the step (40 to 50 us) less its least value from 50 to 150 us
-*   overshoot_mv   the greatest value from 150 to 250 us less VOUT before the fall (140 to 150 us)
-*   ibias_ua, vout   before the step
-* Then 0.1 <-> 10 mA with 1 us and with 100 ns edges, measured the same way (printed only):
-*   undershoot_1u_mv, overshoot_1u_mv, undershoot_100n_mv, overshoot_100n_mv
 .include spice/azocorereg.spice
 .include benches/harness.inc
+
 .param ilow=0.5m ihigh=5m tedge=10u
+
 vvin vin_src 0 {vdd}
 rvin vin_src vin 0.5
 ren vin en 1k
+
 xdut vin 0 en vref vout azocorereg
 cl vout 0 400p
+* up at 50 us, down at 150 us
 iload vout 0 PWL(0 {ilow} 50u {ilow} {50u + tedge} {ihigh} 150u {ihigh} {150u + tedge} {ilow})
+
 .control
 set num_threads=1
 

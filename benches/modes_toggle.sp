@@ -1,10 +1,11 @@
 azocorereg modes_toggle: EN toggled slowly, then chattering, at 5 mA
 .include spice/azocorereg.spice
 .include benches/harness.inc
+
 vvin vin_src 0 PWL(0 0 20u {vdd})
 rvin vin_src vin 0.5
 
-* 10 us lows and highs, then 300 ns chatter, then 2 us lows and highs
+* 10 us toggles, 300 ns chatter, then 2 us toggles
 ven en_src 0 PWL(0 0 20u {vdd} 150u {vdd}
 + 150.01u 0 160u 0 160.01u {vdd} 170u {vdd} 170.01u 0 180u 0 180.01u {vdd} 190u {vdd}
 + 190.01u 0 200u 0 200.01u {vdd} 220u {vdd}
@@ -14,10 +15,13 @@ ven en_src 0 PWL(0 0 20u {vdd} 150u {vdd}
 + 240.01u 0 242u 0 242.01u {vdd} 244u {vdd} 244.01u 0 246u 0 246.01u {vdd} 248u {vdd}
 + 248.01u 0 250u 0 250.01u {vdd})
 ren en_src en 1k
+
 xdut vin 0 en vref vout azocorereg
 cl vout 0 400p
+* 0.1 mA always-on logic and 4.9 mA
 rl1 vout 0 18k
 rl2 vout 0 367
+
 .control
 set num_threads=1
 save vin_src en_src vout
