@@ -1,4 +1,4 @@
-azocorereg modes: start-up with EN tied to VIN, VIN ramped from 0 to vdd in {tramp}
+azocorereg modes: start-up with EN tied to VIN on a VIN ramp from 0 to vdd
 .include spice/azocorereg.spice
 .include benches/harness.inc
 

@@ -1,4 +1,4 @@
-azocorereg modes_en: EN low for {tlow} at 5 mA, from regulation
+azocorereg modes_en: an EN low pulse at 5 mA, from regulation
 .include spice/azocorereg.spice
 .include benches/harness.inc
 

@@ -19,9 +19,11 @@ xm8a X PD VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 
 xm8b X PD VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm8c X PD VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* PG pull-up, limited to about 40 uA
+* PG pull-up, about 23 uA at VIN = 1.9 V
+* limiter on the VIN side, so PG sees only the small switch
 xm9 S PD VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
 xm10 PG X S VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* wire load until drawn
 cwx X VSS 10f
 .ends boost

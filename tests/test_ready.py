@@ -73,3 +73,13 @@ def test_read_and_main(tmp_path, monkeypatch, capsys):
     (tmp_path / "ready.txt").write_text("1 2 3\n4 5 6\n")
     with pytest.raises(ValueError):
         ready.main()
+
+
+def test_t_en_is_the_enable_bench_edge():
+    # the bench's EN source rises from 50 to 51 us; ready times from the middle of that edge
+    deck = open(os.path.join(os.path.dirname(__file__), "..", "benches", "enable.sp")).read()
+    line = next(x for x in deck.splitlines() if x.lower().startswith("ven "))
+    points = line[line.index("(") + 1:line.index(")")].split()
+    times = [float(p.rstrip("u")) * 1e-6 for p in points[0::2]]
+    assert times[-2:] == pytest.approx([50e-6, 51e-6])
+    assert ready.T_EN == pytest.approx(sum(times[-2:]) / 2)
