@@ -4,7 +4,8 @@ Design review findings
 The plan was reviewed before the first circuit (DR1 to DR8, and S1 from a second reading of the
 plan) and after the first cut, on the landed regulator and the plan's second phase (DR9 to
 DR18). The enable block's VIN-good input, which gave enable a VREF port that the plan did not
-have, was reviewed on its own, with runs of the regulator (E1, E2). Each row gives the failing
+have, was reviewed on its own, with runs of the regulator (E1, E2), and so was a PG slew boost
+proposed for E1 (B1 to B4), which was then removed. Each row gives the failing
 case as found, its severity, the fix or the reason for none, and the test or run that now
 covers it. A run named ``signoff sim ... BENCH`` is
 ``signoff sim signoff/azocorereg.toml BENCH --corner C``; figures are from the extracted ea and
@@ -135,10 +136,12 @@ Severity: *high* breaks a limit of the specification at a corner; *medium* leave
      - EN tied to VIN, VIN dips to 1.70 V (above the 1.68 V take-back) and returns in 10 us:
        VOUT peaks at 1952 mV (tt) to 1985 mV (ff_hot), PG wound to its floor in dropout
      - medium
-     - a PG slew boost (``spice/boost.spice``): a comparator on FB against VREF switches a
-       current-limited pull-up onto PG about 25 mV above REF; the take-back could not rise
-       above the dropout crossing (1.83 V at ss_cold, 10 mA)
-     - ``benches/modes_brownout.sp`` at vlo = 1.7, row modes_dip_peak, every corner
+     - none: the take-back cannot rise above the dropout crossing (1.83 V at ss_cold, 10 mA),
+       and three PG pull-up boosts either missed or, reviewed with runs, undershot to
+       1624 mV and oscillated on 1 us VIN edges (``doc/failures.md``, F16); a symmetric tail
+       boost inside the loop is the fix that remains
+     - ``benches/modes_brownout.sp`` at vlo = 1.7, row modes_dip_peak, listed in
+       ``signoff/pending``
    * - E2
      - With both comparators' VREF inputs tied low the modes rows still passed but for one
        case by 4 mV: nothing on the regulator read the thresholds
@@ -147,3 +150,28 @@ Severity: *high* breaks a limit of the specification at a corner; *medium* leave
        PG back
      - ``benches/modes_vgood.sp``, rows vgood_release (1950 to 2250 mV) and vgood_takeback
        (1600 to 1800 mV) at every corner
+   * - B1
+     - The boost lifted PG almost to VIN outside the Miller loop: after the 1875 mV dip peak
+       VOUT fell to 1624 mV (tt, extracted), and a 10 to 0.1 mA release with 1 us edges fell
+       to 1636 mV (ff_hot, 3.6 V), against 1800 and 1761 mV without it
+     - high
+     - the boost was removed (``doc/failures.md``, F16)
+     - E1 stays listed; modes_brownout and load_step run without it
+   * - B2
+     - VIN 2.3 to 3.6 V in 1 us at 5 mA: the boost and the pass device oscillated at about
+       10 MHz, VOUT 1485 to 2105 mV at tt
+     - high
+     - the boost was removed
+     - line bench, 1 us edges printed at every corner
+   * - B3
+     - The boost's current limit spread from 29 uA (ss_cold, 1.9 V) to 95 uA (ff_hot, 3.6 V)
+     - low
+     - the boost was removed
+     - none needed
+   * - B4
+     - Nothing read an undershoot that follows a peak before VIN reaches 2.3 V
+     - low
+     - none: without the boost the dip's least VOUT after its peak is 1800 mV at tt and
+       1772 mV at ff_hot, and after VIN reaches 2.3 V the ready time counts any exit from the
+       window
+     - modes rows modes_brownout_ready and modes_ramp_ready

@@ -4,7 +4,6 @@ xbias VIN VSS ENB NB bias
 xea VIN VSS FB VREF NB PG ea
 xpass VIN PG VOUT pass
 xcc PG VOUT VSS cc
-xboost VIN VSS FB VREF NB PG boost
 xdiv VOUT FB VSS divider
 
 * wire loads between blocks

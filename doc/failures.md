@@ -193,30 +193,36 @@ ss_cold, stability at every corner and dropout.
   Dropout reads 69.0 mV at ss_cold, as the DC sweep had (70.8 mV) before the ea's last change.
 
 
-## F16. A VIN dip that stops above the take-back overshot on the way back
+## F16. A VIN dip that stops above the take-back overshoots on the way back (out of reach here)
 
 - Seen: `signoff sim signoff/azocorereg.toml modes_brownout --at vlo=1.7`, VIN from vdd to
-  1.7 V, 50 us there and back in 10 us, EN tied to VIN, 0.1 mA, extracted ea: VOUT peaked at
+  1.7 V, 50 us there and back in 10 us, EN tied to VIN, 0.1 mA, extracted ea: VOUT peaks at
   1952 mV (tt), 1897 (ss_cold), 1985 (ff_hot), 1931 (fs_hot), against 1900 mV.
 - Cause: at 1.7 V the latch stays set, so the loop waits in dropout with PG at its floor
-  (0.3 V). On the return PG must climb about 1 V through Cc on the tail current alone, and the
-  pair only steers its whole tail into PG with about 100 mV of error at FB. The take-back cannot
-  move up to cover it: it would need 1.81 V or more, and the dropout crossing at ss_cold and
-  10 mA is 1.83 V.
-- Fix: a PG slew boost (`spice/boost.spice`), a comparator on FB against VREF that switches a
-  current-limited pull-up onto PG once FB is about 25 mV high. Three sizings were run on the
-  schematic before the kept one, each with a copy of `benches/modes_brownout.sp` at
-  vlo = 1.7 V that also saved PG, the comparator's output and FB, through `tools/blocksim.py`:
-  - a 3/4 threshold with a narrow pair and an unlimited 2 um pull-up: 1940 mV at tt and
-    1969 mV at ff_hot. The pair sat in moderate inversion, so the threshold was 55 mV, not
-    40 mV, and the pull-up then cut the pass device off, so VOUT sagged 130 mV after the peak;
-  - a 2/3 threshold with a 20 x 2 um pair (weak inversion) and a 15 uA limit: 1899, 1917, 1871
-    and 1890 mV (tt, ff_hot, ss_cold, fs_hot);
-  - a 3/5 threshold (25 mV at FB at tt, 20 at ss_cold, 29 at ff_hot): 1892 mV at tt and
-    1909 mV at ff_hot.
-  The kept boost has the 3/5 threshold and a 23 uA limit (at VIN = 1.9 V): 1875, 1888, 1855
-  and 1867 mV on the schematic (tt, ff_hot, ss_cold, fs_hot); with the extracted ea the
-  modes_brownout bench reads 1875, 1855, 1889 and 1867 mV (tt, ss_cold, ff_hot, fs_hot). The pull-up's limiter
-  sits on the VIN side, so PG sees only the small switch. The boost pair's gate area on FB
-  costs 0.9 deg at ff_hot and 0.1 mA (49.6 deg, 47.7 at 440 pF), and the boost draws 8 uA
-  (quiescent 29.6 uA at tt).
+  (0.3 V). On the return PG must climb about 0.5 V through Cc and the pass gate on the tail
+  current alone, and the pair only steers its whole tail into PG with about 100 mV of error at
+  FB. The take-back cannot move up to cover it: it would need 1.81 V or more, and the dropout
+  crossing at ss_cold and 10 mA is 1.83 V.
+- Attempts, each a PG slew boost in a block of its own (a comparator on FB against VREF that
+  switched a pull-up onto PG), run on the schematic with a copy of `benches/modes_brownout.sp`
+  at vlo = 1.7 V that also saved PG, the comparator's output and FB, through
+  `tools/blocksim.py`:
+  1. a 3/4 threshold, a 10 x 4 um pair and an unlimited 2 um pull-up: 1940 mV (tt) and
+     1969 mV (ff_hot). The pair sat in moderate inversion, so the threshold was 55 mV at FB
+     rather than 40 mV;
+  2. a 2/3 threshold, a 20 x 2 um pair and a limited pull-up: 1899, 1917, 1871 and 1890 mV
+     (tt, ff_hot, ss_cold, fs_hot);
+  3. a 3/5 threshold (25 mV at FB at tt) and a stronger limited pull-up: 1875, 1889, 1855 and
+     1867 mV with the extracted ea, every row met.
+  The third was reviewed with runs before it was kept, and the review showed it worse than no
+  boost. It lifted PG almost to VIN, outside the Miller loop, and the ea then pulled PG back on
+  its tail current alone: after the 1875 mV peak VOUT fell to 1624 mV (tt), against a least
+  1800 mV without the boost; a 10 to 0.1 mA release with 1 us edges fell to 1636 mV at ff_hot
+  (1761 mV without); and on a 1 us VIN edge at 5 mA the boost and the pass device oscillated
+  at about 10 MHz (1485 to 2105 mV at tt). The pull-up's limit also ranged from 29 uA
+  (ss_cold, 1.9 V) to 95 uA (ff_hot, 3.6 V). A one-sided tail boost tried in a deck of the
+  review still peaked at 1934 mV on the dip at ff_hot.
+- Fix: none in this design. The boost was removed. The fix that remains is a symmetric slew
+  enhancement inside the loop, an adaptive tail current for the ea triggered on |FB - REF|,
+  which needs the drawn ea's tail brought out as a port. The row modes_dip_peak stays listed
+  in signoff/pending with its best figure.
