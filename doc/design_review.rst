@@ -55,8 +55,11 @@ Severity: *high* breaks a limit of the specification at a corner; *medium* leave
    * - DR6
      - ``@m[...]`` probes fail on an extracted netlist; a K/f fit reads 1/f power 26 % low
      - high
-     - sizes from the schematic, currents at nets, white + K/f^alpha fit
-     - not built yet: the model bench (``signoff/pending``, rows noise and model_agreement)
+     - sizes from the schematic, the tail current in the ea's VSS lead, gm from gm/ID sweeps,
+       white + K/f^alpha fit (alpha 0.890 against the kit's EF of 0.89)
+     - ``tests/test_model.py`` (fit on f^-0.89); the model bench on the extracted ea and
+       divider at every corner, rows noise, model_agreement (within 0.07 %) and
+       model_flicker_exponent
    * - DR7
      - A dead bias or the disabled state passes unjudged
      - high
@@ -78,8 +81,11 @@ Severity: *high* breaks a limit of the specification at a corner; *medium* leave
    * - DR9
      - VIN 2.3 to 3.6 V in 1 us at 10 mA takes VOUT to 2.40 V (ss_cold, schematic)
      - high
-     - none in this phase: a slew boost is later work; the 10 us edges hold 1.8 V +- 10 %
-     - not built yet: the line bench (``signoff/pending``, line-bench)
+     - none: the 10 us edges hold 1.8 V +- 10 % (1771 to 1828 mV at 5 mA); a PG pull-up boost
+       was tried and removed (B1, B2), and a tail boost is later work
+     - ``benches/line.sp`` at every corner, rows line_10u_high and line_10u_low; the 1 us
+       edges (975 to 2287 mV) and a 0.3 V sag in 1 us (-42 to -67 mV) printed and stated in
+       the datasheet
    * - DR10
      - A 50 ns EN low empties VOUT for 5.7 to 8.9 us
      - high
@@ -104,13 +110,15 @@ Severity: *high* breaks a limit of the specification at a corner; *medium* leave
      - 0.1 to 10 mA with 100 ns edges: -371 to -428 mV
      - medium
      - none in the circuit: the specification's step has 10 us edges
-     - not built yet: load_step's 1 us and 100 ns figures come with the datasheet
+     - ``benches/load_step.sp`` prints 0.1 to 10 mA with 1 us edges (-158 / +148 mV at most)
+       and 100 ns edges (-470 / +281 mV at most, fs_hot); the datasheet states them
    * - DR14
      - A pair fault patching only ``spice/ea.spice`` is lost once the ea is drawn
      - medium
      - ``pair_min_area.patch`` patches ``layout/core.py`` and ``spice/ea.spice`` and rebuilds
        with ``make gds``
-     - the fault in ``signoff run`` fails output_error
+     - the fault in ``signoff run`` fails output_error (-57 to +70 mV) and the model's
+       model_output_error (58 to 65 mV)
    * - DR15
      - EN tied to VIN, a 20 us ramp to 3.6 V peaks near 2.0 V at ff_hot
      - high

@@ -1,98 +1,285 @@
-# Sizing notes
+# azocorereg datasheet
 
-azocorereg regulates VOUT at 1.8 V from a VIN of 2.3 to 3.6 V, for loads of 0.1 to 10 mA into the
-core's own 400 pF. The divider returns FB = 2/3 VOUT to the error amplifier (ea), whose output PG
-drives the gate of the PMOS pass device. Because the pass stage inverts, FB drives the ea input on
-the diode side of its mirror. The cc block (Cc in series with the nulling resistor Rz) is a Miller
-compensation from PG to VOUT. The enable block holds PG at VIN, which keeps the pass device off,
-until EN is high, the bias is up and VIN is good (judged against VREF).
+azocorereg is a capless low-dropout regulator for SKY130 (sky130A, g5v0d10v5 devices only). It
+turns a 2.3 to 3.6 V battery rail into the 1.8 V, 0.1 to 10 mA supply of a microcontroller core
+whose own 400 pF of on-chip decoupling is its only load capacitance. The error amplifier (ea) and
+the feedback divider are drawn and extracted; the other blocks are schematic. Its main figure is
+the untrimmed output accuracy under mismatch, ±4.4 mV at 3 sigma.
 
-The top netlist (`spice/azocorereg.spice`) contains only the instances and the estimated wire loads
-of FB and PG between blocks. Each block is a separate file in `spice/`, and the sign-off reads those
-files.
+The loop is plain. The divider returns FB = 2/3 VOUT to an NMOS-input ea with a PMOS mirror
+load, whose output PG drives a PMOS common-source pass device. Miller compensation (a MIM Cc in
+series with a poly nulling resistor Rz) runs from PG to VOUT. A constant-gm beta multiplier
+biases the ea, and an enable block holds PG at VIN until EN is high, the bias is up and VIN is
+good.
 
-| port | function |
-|---|---|
-| VIN | supply, the battery rail |
-| VSS | ground |
-| EN | enable, a VIN-domain level, active high |
-| VREF | 1.2 V reference |
-| VOUT | regulated output |
+## Pins
 
-| block | ports, in order |
-|---|---|
-| enable | VIN VSS EN VREF NB ENB PG |
-| bias | VIN VSS ENB NB |
-| ea | VIN VSS FB REF NB PG |
-| pass | VIN PG VOUT |
-| cc | PG VOUT VSS |
-| divider | VOUT FB VSS |
+| Pin | Direction | Function |
+|---|---|---|
+| VIN | supply | battery rail, 2.3 to 3.6 V |
+| VSS | ground | |
+| EN | input | enable, a VIN-domain level, active high, deglitched |
+| VREF | input | 1.2 V reference, fed through 10 kOhm |
+| VOUT | output | 1.8 V to the core and its 400 pF |
 
-Each figure below is given with the testbench or run that produced it. The block testbenches in
-`benches/blocks/` simulate the schematic netlists of `spice/` through `tools/blocksim.py`, so their
-figures are schematic. A testbench is run at one corner (tt, ss_cold, ff_hot or fs_hot) as
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VIN | 2.3 | 3.0 | 3.6 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Load current | 0.1 | | 10 | mA |
+| Load capacitance (on-chip, no external capacitor) | 360 | 400 | 440 | pF |
+| VREF (source resistance 10 kOhm) | | 1.2 | | V |
+| EN low, falling trip | 0.28 VIN | | 0.34 VIN | |
+| EN high, rising trip | 0.62 VIN | | 0.67 VIN | |
+| VIN ramp with EN tied to VIN | 1 us | | 10 ms | to full VIN |
+
+EN lows shorter than about 0.9 us are ignored. The 0.1 mA minimum load is the core's always-on
+logic; every figure below is taken with it or more.
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| azocorereg | `spice/azocorereg.spice` | the top, instances and the estimated FB and PG wire loads |
+| enable | `spice/enable.spice` | EN deglitch (1 MOhm, 1 pF, Schmitt trigger), bias-ready detector, VIN-good latch against VREF, PMOS hold of PG |
+| bias | `spice/bias.spice` | beta multiplier (K = 4, res_high_po R, weak inversion) with start-up and disable |
+| ea | `spice/ea.spice` | pair 4 + 4 units of 35 x 3.5 um, mirror 4 + 4 of 12 x 5 um, tail 6 units (drawn) |
+| pass | `spice/pass.spice` | PMOS, 60 fingers of 50 x 0.5 um |
+| cc | `spice/cc.spice` | Cc 10.9 pF (six 30 x 30 um MIM units) in series with Rz 14.6 kOhm |
+| divider | `spice/divider.spice` | twelve 25 kOhm res_high_po units, 4 over 8, and a 1.25 pF speed-up MIM across the top (drawn) |
+
+The IP has no logic. The enable block's latch and gates are transistor level and are judged by
+the regulator's benches.
+
+## Results by corner
+
+Every figure in this section is from `make signoff` on this tree (`signoff run
+signoff/azocorereg.toml`, run folders in build/signoff/azocorereg/spec/), with the ea and divider
+extracted (Magic, C only) and the other blocks schematic, unless a row says model. The corners
+are tt (3.0 V, 27 C), ss_cold (ss, 2.3 V, -40 C, high R and C), ff_hot (ff, 3.6 V, 85 C, low R and
+C) and fs_hot (fs, 2.3 V, 85 C, high R and C), where PSRR is least.
+
+| Parameter | Limit | tt | ss_cold | ff_hot | fs_hot | Bench |
+|---|---|---|---|---|---|---|
+| Output error at 5 mA, mean ± 3 sigma, 40 seeds | ±24 mV | -4.03 to +4.40 mV | | | | mismatch |
+| Offset of the ea, mean ± 3 sigma, 40 seeds | ±3 mV | -2.15 to +2.58 mV | | | | mismatch |
+| Worst \|VOUT - 1.8 V\|, 0.1 to 10 mA, VIN 2.3 to 3.6 V | 30 mV | 1.07 mV | 0.73 mV | 1.51 mV | 1.43 mV | window |
+| Dropout at 10 mA | 250 mV | | 69.0 mV | | | dropout |
+| Phase margin at 0.1 / 1 / 10 mA | 45 deg | 62.2 / 109.6 / 125.3 | 75.2 / 118.3 / 127.9 | 50.5 / 99.8 / 120.0 | 68.2 / 115.4 / 127.9 | stability |
+| Phase margin at 0.1 mA, 360 / 440 pF | 45 deg | 64.7 / 60.0 | 77.8 / 72.9 | 52.7 / 48.6 | 70.8 / 65.9 | stability |
+| Unity-gain frequency at 0.1 / 10 mA | | 784 kHz / 1.63 MHz | 789 kHz / 1.29 MHz | 801 kHz / 1.85 MHz | 635 kHz / 1.18 MHz | stability |
+| Least gain margin | | 9.8 dB | 10.1 dB | 10.4 dB | 10.8 dB | stability |
+| PSRR at 1 k / 10 k / 100 kHz, 5 mA | 35 dB at 10 kHz | 59.8 / 39.8 / 20.0 dB | 57.8 / 37.9 / 18.1 dB | 61.8 / 41.8 / 21.9 dB | 57.2 / 37.2 / 17.4 dB | psrr |
+| Undershoot, 0.5 to 5 mA in 10 us | 250 mV | 7.2 mV | 6.9 mV | 7.1 mV | 9.8 mV | load_step |
+| Quiescent current at 0.1 mA | 60 uA | 21.8 uA | 16.5 uA | 28.1 uA | 20.8 uA | iq |
+| VOUT - 1.8 V at 5 mA after EN | ±30 mV | +0.27 mV | +0.06 mV | +0.51 mV | +0.35 mV | enable |
+| Start-up, EN to VOUT within ±30 mV | 200 us | 6.5 us | 11.0 us | 4.4 us | 8.6 us | enable |
+| VIN current with EN low | 1 uA | 0.8 nA | 1.1 nA | 2.7 nA | 3.0 nA | enable |
+| Output noise, 10 Hz to 100 kHz (model) | 100 uV | 21.4 uV | 19.4 uV | 22.5 uV | 24.8 uV | model |
+| Model against the regulator's .noise | ±20 % | -0.04 % | -0.06 % | -0.02 % | -0.06 % | model |
+
+The limits of quiescent current and dropout apply at tt and ss_cold alone; the other corners'
+figures are printed by the same benches. Each loop crosses unity gain once at every corner, load
+and load capacitance, and the sensitivity peak is at most 4.8 dB. The gain margins are the least
+over the three loads and the three load capacitances.
+
+![loop gain and phase at 0.1 and 10 mA, tt](plots/loop_gain.png)
+
+![PSRR against frequency at 5 mA, tt](plots/psrr.png)
+
+![VOUT against load at VIN 2.3, 3.0 and 3.6 V, tt](plots/load_regulation.png)
+
+The curves are made by `make plots` (`tools/plots.py`), each from its sign-off bench at tt with
+the ea and divider extracted, and are committed with their generator.
+
+## Start-up and modes
+
+With EN tied to VIN or driven on its own, the enable block keeps the pass device off until EN
+has been high for about 1 us, the bias unit carries current and VIN has passed 2.12 to 2.14 V.
+It takes PG back when VIN falls under 1.64 to 1.66 V (modes_vgood bench, slow ramps, every
+corner). The start-up figures below are least margins over each row's cases.
+
+| Case | Limit | tt | ss_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| VOUT peak, VIN ramps of 1 us to 10 ms with EN tied to VIN, 0.1 mA | 1900 mV | 1833 mV | 1824 mV | 1869 mV | 1807 mV |
+| Ready after VIN reaches 2.3 V on those ramps | 200 us | 5.8 us | 10.4 us | 3.9 us | 7.7 us |
+| VOUT peak, EN lows of 50 ns, 200 ns and 5 us and EN toggling, 5 mA | 1900 mV | 1824 mV | 1800 mV | 1823 mV | 1800 mV |
+| VOUT move for 50 and 200 ns EN lows | ±30 mV | < 1 nV | < 1 nV | 29 nV | < 1 nV |
+| VOUT peak, VIN dip to 1.4 V and back | 1900 mV | 1833 mV | 1820 mV | 1842 mV | 1801 mV |
+| VOUT peak, VIN dip to 1.7 V and back in 10 us | 1900 mV | **1952 mV** | 1897 mV | **1985 mV** | **1931 mV** |
+
+A dip that stops above the take-back (1.7 V) leaves the loop in dropout with PG at its floor.
+When VIN comes back in 10 us, PG climbs through Cc on the ea's tail current alone and VOUT
+overshoots past 1.9 V at three corners. The row is listed as unmet; a supply that can dip to
+between 1.66 and 1.8 V and return within tens of microseconds will see this overshoot.
+
+![start-up from EN, tt](plots/startup_en.png)
+
+![start-up on a tied VIN ramp of 20 us and 1 ms, tt](plots/startup_ramp.png)
+
+## Line and load transients
+
+The line bench steps VIN between 2.3 and 3.6 V at 5 mA. With 10 us edges VOUT stays within 1.8 V
+± 10 % at every corner, by a wide margin. With 1 us edges it does not, because PG slews through
+Cc on the tail current alone, and a 0.3 V sag in 1 us moves VOUT by 42 to 67 mV. VIN slopes up
+to 0.13 V/us (the 10 us edges) are safe; a supply that can move faster needs filtering ahead of
+VIN.
+
+| Line case, 5 mA | tt | ss_cold | ff_hot | fs_hot |
+|---|---|---|---|---|
+| 2.3 ↔ 3.6 V, 10 us edges, VOUT highest / lowest (row: 1620 to 1980 mV) | 1821 / 1778 mV | 1825 / 1772 mV | 1818 / 1782 mV | 1828 / 1771 mV |
+| 2.3 ↔ 3.6 V, 1 us edges, VOUT highest / lowest | 2087 / 1231 mV | 2287 / 975 mV | 1982 / 1473 mV | 2151 / 1173 mV |
+| 2.6 → 2.3 V sag in 1 us and back, largest move | -53 mV | -67 mV | -42 mV | -66 mV |
+
+The line figures are from `signoff sim signoff/azocorereg.toml line` at the four corners on this
+tree (run folders in build/line/spec/), with the same netlists as the sign-off run.
+
+The load_step bench runs the specification's step (0.5 to 5 mA, 10 us edges) and then the full
+range with fast edges. The fast steps are far outside the loop's bandwidth, so the 400 pF alone
+holds VOUT until the loop answers.
+
+| Load case | tt | ss_cold | ff_hot | fs_hot |
+|---|---|---|---|---|
+| 0.5 ↔ 5 mA, 10 us edges, undershoot / overshoot | 7.2 / 9.1 mV | 6.9 / 9.0 mV | 7.1 / 8.9 mV | 9.8 / 13.0 mV |
+| 0.1 ↔ 10 mA, 1 us edges, undershoot / overshoot | 127 / 116 mV | 113 / 113 mV | 139 / 117 mV | 158 / 148 mV |
+| 0.1 ↔ 10 mA, 100 ns edges, undershoot / overshoot | 390 / 234 mV | 360 / 226 mV | 411 / 241 mV | 470 / 281 mV |
+
+The plot samples VOUT every 0.2 us, so it misses the fastest peaks that the table gives. A
+core whose current can step by 10 mA in 100 ns sees VOUT fall by up to 0.47 V and rise by up
+to 0.28 V, outside a 1.8 V ± 10 % tolerance. It needs more local decoupling or a slower current
+ramp.
+
+![line steps at 5 mA, tt](plots/line.png)
+
+![load steps, tt](plots/load_step.png)
+
+## Output error and noise
+
+The model (`model/`, numpy and scipy, run by the `model` bench of `signoff/azocorereg.toml`)
+builds the output error and noise from runs of the blocks at each corner, through the sign-off's
+header and netlist, so the drawn ea and divider are their extracted layouts. It reads the ea's
+sizes from `spice/ea.spice`, the divider's units from `spice/divider.spice` and the Pelgrom
+coefficients from the kit's `models_global.spice` (nfet 8.2 mV um, pfet 12 mV um, res_high_po
+2.06 % um). gm1 and gm3 come from a gm/ID sweep of one pair unit and one mirror unit at the
+tail current measured in the ea's VSS lead. No device probe is used.
+
+    sigma_os^2 = 2 A_n^2 / (n1 W1 L1) + (gm3/gm1)^2 2 A_p^2 / (n3 W3 L3)
+    VOUT       = (VREF + vos) / beta,   beta = Rbot / (Rtop + Rbot)
+    S_out(f)   = |T / (1 + T)|^2 / |beta|^2 (S_ea + S_ref + S_div)
+
+S_ea is the ea's input-referred density, fitted as Sw + K/f^alpha with alpha free; S_ref is
+the 10 kOhm reference resistor's and S_div the divider's thermal noise at FB; T is the loop gain
+at 5 mA and 400 pF. The band integral treats each interval of the spectrum as a power law, and
+a test holds it to the single pole's noise bandwidth of pi/2 f0 (lecture notes "Noise Analysis
+and Modeling", section "Noise Bandwidth"). The Monte Carlo draws every unit of the pair, the
+mirror and the divider 20000 times with a fixed seed.
+
+| Model figure | tt | ss_cold | ff_hot | fs_hot |
+|---|---|---|---|---|
+| Tail current, gm1, gm3/gm1 | 11.5 uA, 104 uS, 0.58 | 8.0 uA, 94 uS, 0.57 | 15.6 uA, 115 uS, 0.57 | 11.6 uA, 87 uS, 0.63 |
+| Offset sigma | 0.82 mV | 0.82 mV | 0.81 mV | 0.86 mV |
+| Divider ratio sigma | 0.034 % | 0.034 % | 0.034 % | 0.034 % |
+| Output error mean, sigma | +0.26, 1.38 mV | +0.05, 1.37 mV | +0.50, 1.37 mV | +0.34, 1.44 mV |
+| \|mean\| + 3 sigma (row model_output_error, 24 mV) | 4.39 mV | 4.17 mV | 4.60 mV | 4.65 mV |
+| Yield within ±24 mV | 100 % | 100 % | 100 % | 100 % |
+| ea white density, 1/f corner, alpha (kit EF 0.89) | 21 nV/rtHz, 10 kHz, 0.890 | 19 nV/rtHz, 10 kHz, 0.890 | 22 nV/rtHz, 11 kHz, 0.890 | 25 nV/rtHz, 8 kHz, 0.890 |
+| Output noise from the ea / VREF's 10 kOhm / divider | 13.1 / 6.1 / 15.7 uV | 11.8 / 5.3 / 14.5 uV | 14.0 / 6.7 / 16.2 uV | 15.1 / 6.6 / 18.6 uV |
+| Output noise, model / regulator's .noise | 21.38 / 21.39 uV | 19.40 / 19.41 uV | 22.46 / 22.46 uV | 24.83 / 24.85 uV |
+
+At tt the model's output-error sigma is 1.38 mV against 1.40 mV from the 40-seed mismatch run
+of the transistors, and its offset sigma 0.82 mV against 0.79 mV. The regulator's own .noise
+runs on the same netlist at 5 mA and agrees with the model within 0.07 %, so the pass device,
+bias and enable block, which the model leaves out, add little in this band.
+
+The output noise is white within the band: the divider's and the reference resistor's thermal
+noise and the ea's thermal noise carry most of it. By the 1/f tangent principle (lecture notes
+"Noise Analysis and Modeling", section "Approximate Noise Calculation"), a line of constant
+f S(f) touches the output density at the top of the band, so the decade from 10 to 100 kHz
+dominates; it carries 81 % of the power at every corner. The ea's 1/f noise is well below the
+white floor there, because its inputs have the area that offset asks for.
+
+![output noise density, model and .noise, tt](plots/noise.png)
+
+Under the planted fault that draws the input pair at minimum area, the model's \|mean\| + 3
+sigma reads 58 to 65 mV and the transistors' 40 seeds -57 to +70 mV, so both rows catch it.
+
+## Layout
+
+`layout/core.py` (gdstk) draws the ea and the divider from unit devices that Magic's sky130
+generators make in batch (`make gds`). In the ea the pair and the mirror are each two rows,
+DABBAD over DBAABD (A and B the two sides, D a dummy), and the tail is one row, DAAAAAAD. FB and
+REF swap places between the pair's two routing channels, so each sees the same neighbours. The
+mirror has its own n-well with a tap ring on VIN. The divider row is DBBTBBTTBBTBBD (T a unit
+above the tap, B below), so that FB sits in the middle, and the speed-up MIM is placed beside the
+string with its bottom plate on VOUT. Neighbouring unit columns are pulled 0.15 um apart, so
+that their guard rings overlap, because abutted rings break hvntm.2 and rpm.2.
+
+Each drawn cell has its own configuration (`signoff/ea.toml`, DC gain; `signoff/divider.toml`,
+ratio error over 40 seeds) with zero DRC errors and LVS matched. Areas are 9937 um^2 for the ea
+and 9655 um^2 for the divider.
+
+![ea (left) and divider (right)](core_layout.png)
+
+## Sizing for offset and noise
+
+Headroom alone would size the ea for gm and swing. These are the changes that offset and noise
+made, and why.
+
+| Device | Headroom-driven | Chosen | Why |
+|---|---|---|---|
+| Input pair | about 12 um^2 a side (gm/ID 16, L = 1 um), 3.3 mV pair sigma | 490 um^2 a side (four 35 x 3.5 um units), 0.52 mV | the untrimmed error is the pair's offset times 1.5 |
+| Mirror load | shortest L that gives gain | L3 = 5 um, W3 = 12 um | L3 from .noise, W3 from the systematic offset and the ramp overshoot |
+| Tail | | six bias units, weak inversion | VDS,sat 72 mV at ss_cold, against a tail node of 222 mV |
+| Divider | any 300 kOhm string | twelve equal units, 4 over 8 | the ratio is set by unit count, heads included, 0.034 % sigma |
+
+The pair's area was added as length, because width loads FB and the diode node. Making the area
+1.5 times larger cost 3.9 deg of phase margin at ff_hot and 0.1 mA as width and 2.4 deg as length
+(stability bench, schematic, with the earlier 35 x 2 um pair). The pair then runs in weak
+inversion, at gm/ID 18.7 /V at tt (`benches/blocks/ea_op.sp`, schematic).
+
+Relative to the inputs, the loads' 1/f term scales as (K3/K1)(mu_n/mu_p)(L1/L3)^2 for this
+NMOS-input stage (lecture notes "Noise Analysis and Modeling", section "Appendix - Noise
+Analysis Examples", eq. 9.109, written there for a PMOS-input stage). In this kit's models the
+PMOS flicker coefficient is about a tenth of the NMOS one, so the loads dominate less than the
+equation's textbook case suggests, and `.noise` settled their length (`benches/blocks/ea_noise_l3.sp`, tt, schematic,
+W3/L3 held): the loads carry 10.9 %, 7.0 % and 4.8 % of the 1/f power at 10 Hz at L3 = 4, 5 and
+6 um. L3 = 5 um was kept, because a longer L3 lowers the mirror pole and raises VSG3 at ss_cold.
+The mirror pole is at 17 MHz.
+
+W3 sets the diode's VSG against the pass device's VSG at 5 mA, where PG sits, and their
+difference over the first stage's gain is a systematic offset: 0.36 mV at tt with 3.75 um loads
+and 0.18 mV with 12 um loads (`ea_op.sp`). Wider loads would match better, but the diode node
+then recovers slowly after a start-up or a fast VIN ramp, and a 7 us ramp at ff_hot peaked at
+1907 mV with 30 um loads against 1869 mV with 12 um loads (modes bench, extracted ea).
+
+The compensation was then set against PSRR. The speed-up MIM across the divider's top removes
+most of the FB pole, raising the margin at ff_hot and 0.1 mA from 47.9 to 57.2 deg with seven Cc
+units (stability bench, schematic). That margin bought one Cc unit less: six units raise the
+unity-gain frequency, and PSRR at 10 kHz with it, by 1.3 dB for 5 deg. Rz = 14.6 kOhm (l = 62 um)
+balances the light-load phase margin against the gain margin at 10 mA.
+
+The pass device is sized for dropout: sixty 50 x 0.5 um fingers carry 17 mA at VSG = 1.5 V and
+VSD = 0.2 V at ss_cold (`benches/blocks/pass_iv.sp`), 1.7 times the 10 mA, so dropout (69.0 mV)
+is set by the pass device and not by the ea's swing. The bias is a beta multiplier with
+self-cascoded PMOS mirrors, so its current moves 1.5 % from VIN = 2.3 to 3.6 V. gm1 follows 1/R,
+so the unity-gain frequency and Rz's zero move together over the R and C corners.
+
+## Block design
+
+The block testbenches in `benches/blocks/` simulate the schematics of `spice/` through
+`tools/blocksim.py`, so their figures are schematic. A testbench is run at one corner as
 
 ```
 python3 tools/blocksim.py benches/blocks/BENCH.sp CORNER [--param name=value] [--mc --seed N] [--tag TAG]
 ```
 
-and its output is kept in `build/blocks/BENCH-CORNER[-TAG]/run.log`. Setting `--param vdd=...`
-overrides the VIN of the corner. The gm/ID figures are from the tables of `make gmid`
-(`tools/gmid.py`), quoted by corner, device and channel length.
+and its output is kept in `build/blocks/BENCH-CORNER[-TAG]/run.log`; `--param vdd=...` overrides
+the corner's VIN. The gm/ID figures are from the tables of `make gmid` (`tools/gmid.py`), quoted
+by corner, device and channel length.
 
-## ea
-
-The ea is an NMOS pair (M1 on FB, M2 on REF) with a PMOS current-mirror load (M3, the diode on node
-dn, and M4 on PG) and an NMOS tail (M5) mirrored from NB. Matched devices are separate unit
-instances, because the kit's `mult` does not multiply current and copies made with `m` share one
-mismatch draw. Junctions are as = ad = 0.29 W and ps = pd = 2 W + 0.58 um on all units.
-
-The block figures of this section come from `ea_op.sp` and `ea_noise_l3.sp` at the 5 mA point of the
-pass device with VOUT held at 1.8 V, on the schematic. The regulator figures come from `signoff sim
-signoff/azocorereg.toml BENCH` with the drawn ea extracted, except the area trade of the input pair,
-as noted there.
-
-### Input pair
-
-The pair is sized for offset, not for headroom. Sized for headroom at gm/ID = 16 and L = 1 um, it
-would need only 12 um^2 a side, for a pair offset sigma of about 3.3 mV. Four 35 x 3.5 um units a
-side (490 um^2) give 0.52 mV by Pelgrom with the kit's coefficient of 8.2 mV um.
-
-The area was added as length, because width loads FB and dn. Making the area 1.5 times larger cost
-3.9 deg of phase margin at ff_hot and 0.1 mA as width, and 2.4 deg as length. That comparison was
-made with the earlier 35 x 2 um pair, on the schematic stability bench (`doc/failures.md`, F10).
-
-The pair runs at an ID/W of 0.042 uA/um, in weak inversion, with gm/ID = 18.7 /V at tt.
-
-### Mirror load
-
-The load length L3 = 5 um was chosen from `.noise` and offset. At W3 = 12 um the loads carry 7.0 %
-of the 1/f power at 10 Hz and add 0.60 mV of offset by Pelgrom. With W3/L3 kept, the share at other
-lengths is as follows (`ea_noise_l3.sp`).
-
-| L3 | loads' share of the 1/f power at 10 Hz |
-|---|---|
-| 4 um | 10.9 % |
-| 5 um | 7.0 % |
-| 6 um | 4.8 % |
-
-The width W3 sets VSG3 against the VSG of the pass device at 5 mA. PG sits at the latter, and the
-difference over the first stage's gain is a systematic offset. That offset is 0.36 mV at tt with
-3.75 um loads and 0.18 mV with 12 um loads, where VSG3 is 1.19 V, 97 mV above the VSG of the pass
-device.
-
-Wider loads match better, but the diode node then recovers slowly after a start-up or a VIN ramp,
-while M1 is off and dn sits near VIN. On a 7 us ramp at ff_hot the modes bench peaked at 1907 mV
-with 30 um loads and at 1869 mV with 12 um loads, against the 1900 mV limit.
-
-The mirror pole is at 17 MHz, and gm3/gm1 is 0.55.
-
-### Tail
-
-The tail is six copies of the bias unit, 11.7 uA at tt, in weak inversion. At ss_cold its VDS,sat is
-72 mV against a tail node of 211 mV (`ea_op.sp`).
-
-### Testbenches
+### ea testbenches
 
 In each ea testbench the ea drives the pass device (`spice/pass.spice`) with VOUT held at 1.8 V by a
 source, and FB is first set by a DC sweep where the pass device carries 5 mA. The bias is a
@@ -129,13 +316,13 @@ for s in $(seq 1 40); do python3 tools/blocksim.py benches/blocks/ea_mc.sp tt --
   --seed $s --param ib=2u --tag s$s; done
 ```
 
-## bias
+### bias
 
 The bias is a constant-gm current reference, a beta multiplier in weak inversion. ENB is a
 VIN-domain level that disables the block when high, and NB is the gate of the bias unit that the
 other blocks copy. The bias is not drawn, and all figures in this section are from its schematic.
 
-### Core and output
+#### Core and output
 
 M1 (two units, diode-connected, gate NBC) and M2 (eight units, K = 4) share NBC, and R sits in the
 source of M2. The PMOS mirror (M3 with M3c on the diode side, M4 with M4c) forces equal branch
@@ -161,7 +348,7 @@ the second in `bias_mismatch.sp`.
 
 The table gives sigma(I)/I.
 
-### Device sizes
+#### Device sizes
 
 The core NMOS are all w = 20 l = 4, the unit of the interface between blocks. They are separate
 instances of the same W/L and model bin. K = 8/2 = 4 is therefore exact, each unit is a mismatch
@@ -195,7 +382,7 @@ of M2 is unchanged.
 M0 carries 2 uA in 20 um, an ID/W of 0.10 uA/um, where the gm/ID table at tt (nfet, L = 4) gives
 gm/ID = 16.
 
-### Disable
+#### Disable
 
 With ENB high, Mdn pulls NB and Mdc pulls NBC to VSS, which turns M0, M1 and M2 off, and Mpu pulls
 PB to VIN, which turns all PMOS off. The branches then carry only leakage. Mss cuts the start-up
@@ -207,7 +394,7 @@ stop, and they leak pA when off. Mpu is needed because without it PB creeps up t
 the PMOS subthreshold current decays. In the two-branch version this drew 2.6 nA from 30 to 48 us
 after ENB rose, at tt.
 
-### Start-up
+#### Start-up
 
 Node X is held at VSS by Msr while the block is disabled, and by Cx on a fast VIN ramp. With ENB low
 and X low, Msi injects current from VIN, through Mss, into NBC, which turns on M1 and M2. As soon as
@@ -225,7 +412,7 @@ so that a fast VIN ramp with ENB already low does not couple X up and leave the 
 The wire loads are estimates until the block is drawn. The largest is 50 fF on NB, which runs to the
 ea's tail and to the enable block.
 
-### Testbenches
+#### Testbenches
 
 Each bias testbench loads NB as the regulator does, with six unit copies for the ea's tail and one
 for the enable block's sense device, their drains fed from VIN. The current of the first copy is
@@ -238,7 +425,7 @@ printed as ibias. ENB is driven through 1 kOhm. The low-supply case is run with 
 | `bias_disabled.sp` | VIN up in 1 us with ENB low, ENB rising at 30 us and falling at 80 us (1 us edges). Prints NB, the block's supply current and the injector's current over 60 to 78 us (disabled), and the unit current over the last 5 us (after the re-enable). |
 | `bias_mismatch.sp` | One seeded sample (`--mc --seed N`). VIN up in 1 us with ENB low. Prints the current of M0 and of one unit copy over 15 to 20 us. The copy has an independent mismatch against M0, as each tail unit of the ea does. itail is the sum of the six tail copies, the first of which is the one copy. |
 
-## pass
+### pass
 
 The pass device is a PMOS common source. VIN is its source and n-well, PG its gate (driven by the
 ea) and VOUT its drain.
@@ -247,9 +434,7 @@ It is sized for dropout, against the specification's limit of 250 mV at 10 mA an
 ss_cold and VSD = 0.2 V, one finger of W = 50 um and L = 0.5 um carries 0.29 mA at VSG = 1.5 V and
 0.59 mA at VSG = 1.8 V, which is VIN - 0.5 V at VIN = 2.3 V (`pass_iv.sp` at ss_cold). Sixty fingers
 (W = 3 mm) carry 17 mA at VSG = 1.5 V, a margin of 1.7 on 10 mA, so dropout is set here and not by
-the amplifier's swing. The regulator's dropout bench read 70.8 mV at 10 mA and ss_cold. Note that
-`doc/failures.md` (F15) records 70.8 mV for the earlier DC-sweep form of that bench and 69.0 mV for
-the present transient form.
+the amplifier's swing. The regulator's dropout bench reads 69.0 mV at 10 mA and ss_cold.
 
 L = 0.5 um is the kit's least for g5v0d10v5 and keeps the gate capacitance least for that current,
 3.6 pF at 5 mA (`ea_ac.sp`). The gm/ID table at ss_cold (pfet, L = 0.5) gives gm/ID = 8 at
@@ -270,7 +455,7 @@ at ss_cold, where headroom is least.
 python3 tools/blocksim.py benches/blocks/pass_iv.sp ss_cold
 ```
 
-## cc
+### cc
 
 Cc is six 30 x 30 um MIM units, 10.9 pF at tt, 12.2 pF at ss_cold and 9.6 pF at ff_hot. Seven units
 gave 57.2 deg at ff_hot and 0.1 mA but only 36.8 dB of PSRR at ss_cold. Six units trade 5 deg for
@@ -293,10 +478,9 @@ phase margin there is 48.6 deg, and the least gain margin is 9.8 dB at tt, 10 mA
 node between Cc and Rz carries an estimated 20 fF of wire load.
 
 `cc_values.sp` reads Cc from the AC current into the capacitor at 1 MHz and Rz from its DC current
-at 1 V, each device alone so that the two are read apart. Note that it still holds seven Cc units
-and an Rz of l = 50 um, the sizes of an earlier cut, and reads 12.7 pF and 11.8 kOhm at tt.
+at 1 V, each device alone so that the two are read apart, and reads 10.9 pF at tt.
 
-## divider
+### divider
 
 The divider takes VOUT = 1.8 V to FB = 1.2 V, a gain of 1.5 from FB to VOUT. It is twelve identical
 res_high_po units, four in series on top (VOUT to FB) and eight below (FB to VSS). The ratio
@@ -320,7 +504,7 @@ VOUT.
 `divider_op.sp` solves the operating point with 1.8 V on VOUT and prints V(FB) and the supply
 current.
 
-## enable
+### enable
 
 The enable block deglitches EN, detects that the bias is ready and that VIN is good, and holds the
 pass gate. The hold PMOS keeps PG at VIN while HG is low, where HG = NOR(ENB, VBAD). VBAD comes from
@@ -328,7 +512,7 @@ a latch (VGOOD = NAND(SETB, VBAD), VBAD = NAND(RSTB, VGOOD)) that is set when VI
 bias is ready, and reset when VIN is low or the bias is not ready. All figures in this section are
 from block testbenches, on the schematic.
 
-### EN path
+#### EN path
 
 The deglitch is 1 MOhm (a 0.35 x 1000 um res_high_po) and 1 pF (a 22 x 22 um MIM). EN lows under
 0.9 us never reach ENS, and a 5 us low turns the block off 0.9 to 1.7 us after EN falls
@@ -336,7 +520,7 @@ The deglitch is 1 MOhm (a 0.35 x 1000 um res_high_po) and 1 pF (a 22 x 22 um MIM
 to 0.67 VIN rising (`enable_deglitch.sp`). The buffers from ENS to ENI and ENB use l = 1 to keep the
 crossover current small, and ENB drives the switch gates of the bias.
 
-### Bias-ready detector
+#### Bias-ready detector
 
 The sense device msn copies the bias unit (w = 20 l = 4) at 0.3 of its width. Its pull-up is
 thirteen long PMOS (w = 0.42 l = 20) in series, so the unit current at which RDYB falls is 0.2 uA at
@@ -346,7 +530,7 @@ which gives the detector its hysteresis. A 7 x 7 um MIM from RDYB to VIN holds R
 ramp, which the weak pull-up cannot do (`enable_tied.sp`). The inverter from RDYB to RDY has a low
 trip point, and msn must pull RDYB well down before RDY rises.
 
-### VIN-good detector
+#### VIN-good detector
 
 A string of seven 2 MOhm units of the narrowest poly divides VIN, for the least area at 0.21 uA from
 3.0 V. A PMOS cuts it while the block is disabled. The taps are D4 = 4/7 VIN and D5 = 5/7 VIN.
@@ -366,13 +550,13 @@ them (`enable_ready.sp`).
 The set and reset gates also take RDY. A bias that is not ready then resets the latch whatever the
 unbiased comparators read.
 
-### Hold
+#### Hold
 
 The hold device is w = 8 l = 0.5. It holds PG within 6 mV of VIN against 5 uA, and within 26 mV from
 VIN = 1.5 V up on a 1 us ramp at ss_cold (`enable_tied.sp`). When off it adds 4.5 fF to PG
 (`enable_cpg.sp`). The wire loads of the block are estimates until it is drawn.
 
-### Testbenches
+#### Testbenches
 
 The bias is a stand-in, the diode-connected NMOS unit of the bias (w = 20 l = 4) fed by a current
 source, except in `enable_vgood.sp`, which uses the bias block itself. Where the testbench includes
@@ -396,28 +580,14 @@ from VIN = 1.5 V on, because below about 1.2 V neither the hold nor the pass dev
 of PMOS) can conduct much, and the stand-in sink is an ideal 5 uA, which the ea cannot draw with its
 tail off. The release is taken where HG crosses VIN/2 and where VIN - V(PG) passes 0.3 V.
 
-## layout
+## Limitations
 
-`layout/core.py` draws the ea and the divider from unit devices that Magic's sky130 generators make,
-one finger a unit, with the top and bottom bars of the guard ring strapped in metal1. The unit sizes
-are those of `spice/ea.spice` and `spice/divider.spice`, and the two must change together.
-
-In the ea, the pair and the loads are each two rows, DABBAD over DBAABD, where A and B are the two
-sides and D a dummy. The tail is one row, DAAAAAAD. FB and REF swap places between the two routing
-channels of the pair, so that each sees the same neighbours. Each row of guard ring bars has one
-metal1 rail across it, and the outer two rails are joined to the ring's trunk. One n-well covers the
-loads, and one thick-oxide marker covers the whole cell.
-
-The divider row is DBBTBBTTBBTBBD, where T is a unit on the VOUT side of the tap, B a unit on the
-VSS side and D a dummy. The string from VOUT to VSS takes the top units from the ends of the row
-inwards and the bottom units from its middle outwards, so that FB is in the middle. The speed-up
-capacitor is placed beside the string, with its top plate to FB in metal4 and its bottom plate to
-VOUT.
-
-Each unit column is pulled 0.15 um apart so that neighbouring guard rings overlap. With the rings
-abutted, the nfet units break hvntm.2 and the resistor units break rpm.2. In the first layout the
-hvntm shapes of neighbouring units were 0.68 um apart against a rule of 0.70 um, and the rpm shapes
-0.73 um apart against 0.84 um (`doc/failures.md`, F9).
-
-`layout/plot.py` places both cells side by side for the datasheet (`make layout-png`). It hides the
-thick-oxide marker and the cell boundaries, which hatch over everything.
+- A VIN dip to between the take-back (1.64 to 1.66 V) and about 1.8 V that returns within tens
+  of microseconds overshoots to as much as 1985 mV (ff_hot). A symmetric slew enhancement of the
+  ea's tail is the fix; a pull-up on PG was tried and removed (`doc/failures.md`, F16).
+- VIN edges of 1 us and load edges of 100 ns take VOUT outside 1.8 V ± 10 %.
+- The bias-ready threshold follows VIN (0.2 uA of the bias unit's current at 2.3 V, 0.6 to
+  0.75 uA at 3.6 V, against 1.4 to 2.7 uA when the bias runs). If the bias core stopped while
+  enabled, it would restart only at the next enable.
+- Only the ea and the divider are drawn; the enable, bias, pass and cc blocks are judged from
+  their schematics with estimated wire loads.
