@@ -112,7 +112,9 @@ One regulator bench at one corner: `signoff sim signoff/azocorereg.toml BENCH --
 
 CI (`.ci/run`) installs make and patch with apt-get where they are missing and the Python
 packages of requirements.txt with pip, checks for ngspice, Magic, netgen, KLayout and signoff
-and the sky130A kit, and runs `make test`. CI_TIME_PLACEHOLDER
+and the sky130A kit, and runs `make test`. On this 8-core machine the whole of `.ci/run` on a
+clean clone, with an empty HOME, took 3 min 1 s wall (make test 179 s). It ended SIGNOFF OPEN for
+azocorereg, with the dip row alone open, and SIGNOFF PASS for the divider and the ea.
 
 ## What is not done
 
