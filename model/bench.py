@@ -20,8 +20,6 @@ $SIGNOFF_DIR, and exits non-zero when a run fails or gives no answer.
 """
 import math
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
@@ -30,6 +28,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import loopgain  # noqa: E402
+import spicerun  # noqa: E402
 from model import error, noise  # noqa: E402
 
 F1, F2 = 10.0, 100e3
@@ -42,44 +41,13 @@ NOISE_SWEEP = "dec 20 1 1meg"
 BOLTZMANN = 1.380649e-23
 
 
-class RunError(Exception):
-    pass
-
-
-def ngspice(run, name, text):
-    """Runs one deck in the run folder; returns its log."""
-    path = os.path.join(run, name + ".sp")
-    with open(path, "w") as f:
-        f.write(text)
-    with open(os.path.join(run, ".spiceinit"), "w") as f:
-        f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n")
-    r = subprocess.run(["ngspice", "-b", path], cwd=run, capture_output=True, text=True)
-    log = r.stdout + r.stderr
-    with open(os.path.join(run, name + ".log"), "w") as f:
-        f.write(log)
-    if r.returncode != 0 or re.search(r"(?im)^\s*error", log):
-        raise RunError(f"{name}: ngspice failed; see {name}.log")
-    return log
-
-
-def value(log, name, run=""):
-    """A value printed as `name = number`; exactly one, or fail."""
-    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
-    if len(found) != 1:
-        raise RunError(f"{run}: {name} printed {len(found)} times")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise RunError(f"{run}: {name} = {found[0]} is not a number") from None
-
-
 def read_columns(path, ncols):
     """wrdata output: x then y for each vector; returns x and the y columns."""
     if not os.path.exists(path):
-        raise RunError(f"{path} was not written")
+        raise spicerun.SpiceError(f"{path} was not written")
     d = np.loadtxt(path, ndmin=2)
     if d.shape[1] != 2 * ncols or d.shape[0] < 10 or not np.all(np.isfinite(d)):
-        raise RunError(f"{path}: unexpected data, shape {d.shape}")
+        raise spicerun.SpiceError(f"{path}: unexpected data, shape {d.shape}")
     return d[:, 0], d[:, 1::2]
 
 
@@ -206,10 +174,10 @@ def gm_over_id(vgs, current, at):
     keep = i > 1e-12
     vgs, i = vgs[keep], i[keep]
     if vgs.size < 10:
-        raise RunError("the gate sweep carries no current")
+        raise spicerun.SpiceError("the gate sweep carries no current")
     slope = np.gradient(np.log(i), vgs)
     if not (i.min() < at < i.max()):
-        raise RunError(f"{at:.3g} A lies outside the sweep, {i.min():.3g} to {i.max():.3g} A")
+        raise spicerun.SpiceError(f"{at:.3g} A lies outside the sweep, {i.min():.3g} to {i.max():.3g} A")
     order = np.argsort(i)
     return float(np.interp(np.log(at), np.log(i[order]), np.abs(slope[order])))
 
@@ -222,9 +190,9 @@ def loop_gain_5ma(env, run):
     out = os.path.join(run, "lg.txt")
     text = loopgain.deck(loopgain.split_fb(top, ports), env["header"], env["netlist"],
                          env["vdd"], ILOAD, CLOAD, out)
-    ngspice(run, "loop", text)
+    spicerun.run(run, "loop", text)
     if not os.path.exists(out):
-        raise RunError("loop: lg.txt was not written")
+        raise spicerun.SpiceError("loop: lg.txt was not written")
     f, vx, vy, ifwd = loopgain.read_runs(out)
     return f, loopgain.loop_gain(vx, vy, ifwd)
 
@@ -260,17 +228,17 @@ def main():
         ef_n = error.kit_ef("nhv_model", fets)
 
         # ea: tail current and input-referred density
-        log = ngspice(run, "ea", ea_deck(env))
-        itail = value(log, "itail", "ea")
-        ibias_ea = value(log, "ibias", "ea")
-        if not 0.9 * ILOAD < value(log, "iout", "ea") < 1.1 * ILOAD:
-            raise RunError("ea: the pass device is not at 5 mA")
+        log = spicerun.run(run, "ea", ea_deck(env))
+        itail = spicerun.value(log, "itail", "ea")
+        ibias_ea = spicerun.value(log, "ibias", "ea")
+        if not 0.9 * ILOAD < spicerun.value(log, "iout", "ea") < 1.1 * ILOAD:
+            raise spicerun.SpiceError("ea: the pass device is not at 5 mA")
         f, s = read_columns(os.path.join(run, "ea_noise.txt"), 1)
         s_ea_data = s[:, 0] ** 2
         sw, kf, alpha = noise.fit_white_flicker(f, s_ea_data)
 
         # gm1 and gm3 at the measured tail current
-        ngspice(run, "gmid", gmid_deck(env, sides["m1"][0], sides["m3"][0]))
+        spicerun.run(run, "gmid", gmid_deck(env, sides["m1"][0], sides["m3"][0]))
         vg, i_n = read_columns(os.path.join(run, "gmid_n.txt"), 1)
         vgp, i_p = read_columns(os.path.join(run, "gmid_p.txt"), 1)
         half = itail / 2
@@ -278,29 +246,29 @@ def main():
         gm3 = gm_over_id(-vgp, i_p[:, 0], half / len(sides["m3"])) * half
 
         # divider and reference resistor
-        log = ngspice(run, "divider", divider_deck(env))
+        log = spicerun.run(run, "divider", divider_deck(env))
         fd, sd = read_columns(os.path.join(run, "div_noise.txt"), 1)
         fr, sr = read_columns(os.path.join(run, "ref_noise.txt"), 1)
         fb_, ratio = read_columns(os.path.join(run, "div_ratio.txt"), 1)
         for g in (fd, fr, fb_):
             if g.shape != f.shape or not np.allclose(g, f):
-                raise RunError("the block runs' frequency grids differ")
+                raise spicerun.SpiceError("the block runs' frequency grids differ")
         s_div = sd[:, 0] ** 2
         s_ref = sr[:, 0] ** 2
         beta = np.abs(ratio[:, 0])
-        r_all = VNOM / value(log, "idiv", "divider")
+        r_all = VNOM / spicerun.value(log, "idiv", "divider")
 
         # loop gain and the regulator's own noise
         flg, t = loop_gain_5ma(env, run)
         t = on_grid(f, flg, t)
-        log = ngspice(run, "regulator", regulator_deck(env))
-        vout = value(log, "vout", "regulator")
-        ibias = value(log, "ibias", "regulator")
+        log = spicerun.run(run, "regulator", regulator_deck(env))
+        vout = spicerun.value(log, "vout", "regulator")
+        ibias = spicerun.value(log, "ibias", "regulator")
         fs, ss = read_columns(os.path.join(run, "reg_noise.txt"), 1)
         if fs.shape != f.shape or not np.allclose(fs, f):
-            raise RunError("the regulator's noise grid differs")
+            raise spicerun.SpiceError("the regulator's noise grid differs")
         s_sim = ss[:, 0] ** 2
-    except (RunError, ValueError, OSError) as e:
+    except (spicerun.SpiceError, ValueError, OSError) as e:
         sys.exit(f"model: {e}")
 
     # output noise

@@ -10,7 +10,9 @@ import pytest
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "tools"))
 from model import bench, error, noise  # noqa: E402
+import spicerun  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -186,15 +188,15 @@ def test_gm_over_id_of_weak_and_strong_inversion():
     assert bench.gm_over_id(v, weak, 1e-9) == pytest.approx(25, rel=0.01)
     strong = 1e-4 * np.clip(v - 0.7, 0, None) ** 2        # gm/ID = 2/(VGS - VT)
     assert bench.gm_over_id(v, strong, 1e-4 * 0.25) == pytest.approx(4.0, rel=0.02)
-    with pytest.raises(bench.RunError):
+    with pytest.raises(spicerun.SpiceError):
         bench.gm_over_id(v, weak, 1e-15)
 
 
 def test_value_reads_one_printed_number():
-    assert bench.value("x = 1\nitail = 1.2E-05\n", "itail") == 1.2e-5
+    assert spicerun.value("x = 1\nitail = 1.2E-05\n", "itail") == 1.2e-5
     for log in ("", "itail = 1\nitail = 2\n", "itail = nan-ish\n"):
-        with pytest.raises(bench.RunError):
-            bench.value(log, "itail")
+        with pytest.raises(spicerun.SpiceError):
+            spicerun.value(log, "itail")
 
 
 def test_read_columns(tmp_path):
@@ -206,7 +208,7 @@ def test_read_columns(tmp_path):
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("1 2\n3\n")
     for path in (str(garbled), str(tmp_path / "missing.txt")):
-        with pytest.raises((bench.RunError, ValueError)):
+        with pytest.raises((spicerun.SpiceError, ValueError)):
             bench.read_columns(path, 1)
 
 

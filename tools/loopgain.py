@@ -24,10 +24,11 @@ prints "name = value" lines and exits non-zero when a simulation fails or gives 
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
+
+import spicerun
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FSTART, FSTOP, PPD = 1.0, 1e9, 40
@@ -209,26 +210,19 @@ def main():
     out = os.path.join(run, "lg.txt")
     if os.path.exists(out):
         os.remove(out)
-    path = os.path.join(run, "stability.sp")
-    with open(path, "w") as f:
-        f.write(deck(top_lg, header, netlist, vdd, iload, cload, out))
-    with open(os.path.join(run, ".spiceinit"), "w") as f:
-        f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n")
-    r = subprocess.run(["ngspice", "-b", path], cwd=run, capture_output=True, text=True)
-    log = r.stdout + r.stderr
-    with open(os.path.join(run, "stability.log"), "w") as f:
-        f.write(log)
-    if r.returncode != 0 or re.search(r"(?im)^\s*error", log) or not os.path.exists(out):
-        sys.exit("stability: ngspice failed; see stability.log")
-    vout = re.search(r"(?m)^v\(vout\)\s*=\s*(\S+)", log)
-    ibias = re.search(r"(?m)^ibias_ua\s*=\s*(\S+)", log)
-    if not vout or not ibias:
-        sys.exit("stability: operating point not printed")
+    try:
+        log = spicerun.run(run, "stability", deck(top_lg, header, netlist, vdd, iload, cload, out))
+        vout = spicerun.value(log, "v(vout)", "stability")
+        ibias = spicerun.value(log, "ibias_ua", "stability")
+    except spicerun.SpiceError as e:
+        sys.exit(f"stability: {e}")
+    if not os.path.exists(out):
+        sys.exit("stability: ngspice wrote no lg.txt; see stability.log")
     f, vx, vy, ifwd = read_runs(out)
     t = loop_gain(vx, vy, ifwd)
     pm, ugf, n = margins(f, t)
-    print(f"vout = {float(vout.group(1)):.6g}")
-    print(f"ibias_ua = {float(ibias.group(1)):.4g}")
+    print(f"vout = {vout:.6g}")
+    print(f"ibias_ua = {ibias:.4g}")
     print(f"dc_gain_db = {20 * math.log10(abs(t[0])):.4g}")
     print(f"ugf_khz = {ugf / 1e3:.4g}")
     print(f"n_cross = {n}")

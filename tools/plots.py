@@ -252,24 +252,6 @@ def draw_load_regulation(runs, png):
     save(fig, png)
 
 
-def draw_stimulus_and_vout(t, stimulus, ylabel, vout, heading, png):
-    """Two panels against time: the stimulus traces, given as (label, values), over VOUT."""
-    time, label = time_axis(t)
-    fig, axes = figure(2, 1)
-    for name, values in stimulus:
-        axes[0, 0].plot(time, values, label=name)
-    if len(stimulus) > 1:
-        axes[0, 0].legend()
-    axes[0, 0].set_ylabel(ylabel)
-    axes[1, 0].plot(time, vout, color="C2")
-    axes[1, 0].set_ylabel("VOUT (V)")
-    axes[1, 0].set_xlabel(label)
-    axes[0, 0].set_title(heading)
-    for ax in axes[:, 0]:
-        ax.grid(True, linewidth=0.3)
-    save(fig, png)
-
-
 def draw_enable(runs, png):
     path = os.path.join(runs[0][1], "enable.txt")
     t, (vin, en, vout) = read_vectors(path, 3)
@@ -278,8 +260,8 @@ def draw_enable(runs, png):
 
     # start-up is over by about 60 us; the rest of the run only holds VOUT at 5 mA
     keep = t <= ENABLE_SPAN
-    draw_stimulus_and_vout(t[keep], [("VIN", vin[keep]), ("EN", en[keep])], "VIN, EN (V)",
-                           vout[keep], title("enable", "start-up from EN, 5 mA"), png)
+    draw_cases(t[keep], [(None, [("VIN", vin[keep]), ("EN", en[keep])], vout[keep])],
+               "VIN, EN (V)", title("enable", "start-up from EN, 5 mA"), png)
 
 
 def draw_ramp(runs, png):
@@ -298,14 +280,19 @@ def draw_ramp(runs, png):
     save(fig, png)
 
 
-def draw_two_cases(t, cases, ylabel, scale, heading, png):
-    """Two columns, one a case given as (name, stimulus, VOUT): the stimulus over VOUT."""
+def draw_cases(t, cases, ylabel, heading, png):
+    """One column a case, given as (name, [(label, stimulus), ...], VOUT): the stimulus traces
+    over VOUT against time."""
     time, label = time_axis(t)
-    fig, axes = figure(2, 2, sharex=True)
-    for column, (name, stimulus, vout) in enumerate(cases):
-        axes[0, column].plot(time, stimulus * scale)
+    fig, axes = figure(2, len(cases), sharex=True)
+    for column, (name, traces, vout) in enumerate(cases):
+        for trace, values in traces:
+            axes[0, column].plot(time, values, label=trace)
+        if len(traces) > 1:
+            axes[0, column].legend()
         axes[1, column].plot(time, vout, color="C2")
-        axes[0, column].set_title(name)
+        if name:
+            axes[0, column].set_title(name)
         axes[1, column].set_xlabel(label)
     axes[0, 0].set_ylabel(ylabel)
     axes[1, 0].set_ylabel("VOUT (V)")
@@ -318,17 +305,18 @@ def draw_two_cases(t, cases, ylabel, scale, heading, png):
 def draw_line(runs, png):
     t, (vin_10u, vout_10u, vin_1u, vout_1u) = read_named(
         os.path.join(runs[0][1], "line.txt"), ["vin_10u", "vout_10u", "vin_1u", "vout_1u"])
-    draw_two_cases(t, [("10 us edges", vin_10u, vout_10u), ("1 us edges", vin_1u, vout_1u)],
-                   "VIN (V)", 1.0, title("line", "5 mA"), png)
+    draw_cases(t, [("10 us edges", [("VIN", vin_10u)], vout_10u),
+                   ("1 us edges", [("VIN", vin_1u)], vout_1u)],
+               "VIN (V)", title("line", "5 mA"), png)
 
 
 def draw_load_step(runs, png):
     t, (vout_10u, load_10u, vout_100n, load_100n) = read_named(
         os.path.join(runs[0][1], "load_step.txt"),
         ["vout_10u", "iload_10u", "vout_100n", "iload_100n"])
-    draw_two_cases(t, [("0.5 to 5 mA, 10 us edges", load_10u, vout_10u),
-                       ("0.1 to 10 mA, 100 ns edges", load_100n, vout_100n)],
-                   "load current (mA)", 1e3, title("load_step", "load transients"), png)
+    draw_cases(t, [("0.5 to 5 mA, 10 us edges", [("load", load_10u * 1e3)], vout_10u),
+                   ("0.1 to 10 mA, 100 ns edges", [("load", load_100n * 1e3)], vout_100n)],
+               "load current (mA)", title("load_step", "load transients"), png)
 
 
 def draw_noise(runs, png):

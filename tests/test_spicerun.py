@@ -1,0 +1,31 @@
+"""Tests of the command benches' ngspice runner (tools/spicerun.py)."""
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import spicerun  # noqa: E402
+
+DIVIDER = """divider of two
+v1 a 0 3
+r1 a b 1k
+r2 b 0 2k
+.control
+op
+let vb = v(b)
+echo "vb = $&vb"
+.endc
+.end
+"""
+
+
+def test_a_deck_runs_and_its_figure_reads_back(tmp_path):
+    log = spicerun.run(str(tmp_path), "divider", DIVIDER)
+    assert spicerun.value(log, "vb", "divider") == pytest.approx(2.0, rel=1e-6)
+    assert (tmp_path / "divider.log").exists() and (tmp_path / ".spiceinit").exists()
+
+
+def test_a_broken_deck_fails(tmp_path):
+    with pytest.raises(spicerun.SpiceError):
+        spicerun.run(str(tmp_path), "broken", DIVIDER.replace("r2 b 0 2k", "x2 b 0 nosuch"))

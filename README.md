@@ -59,14 +59,15 @@ PASS for the ea and the divider.
 
 `model/` (numpy and scipy) gives the output error and noise from block runs at each corner: the
 ea's input-referred noise (fitted as Sw + K/f^alpha, alpha free), its tail current, gm/ID sweeps
-of its units, the divider's and the reference resistor's thermal noise, and the loop gain at
-5 mA. It runs as the `model` bench of `signoff/azocorereg.toml`, which also runs the regulator's
-own .noise for row model_agreement. At tt the model's output-error sigma is 1.38 mV against
-1.40 mV from the 40-seed mismatch run of the transistors, and its offset sigma 0.82 mV against
-0.79 mV; its |mean| + 3 sigma is 4.39 mV against the run's 4.40 mV. The planted minimum-area
-pair moves the model's figure to 58 to 65 mV (row model_output_error) as it moves the
-transistors' to 70 mV. The output noise agrees with .noise within 0.07 % at every corner, and its
-dominant decade by the 1/f tangent rule is 10 to 100 kHz.
+of its units, the divider's and the reference resistor's thermal noise, and the loop gain at 5
+mA. It runs as the `model` bench of `signoff/azocorereg.toml`, which also runs the regulator's
+own .noise for row model_agreement. From `make signoff` (extracted ea and divider), at tt the
+model's output-error sigma is 1.38 mV against 1.40 mV from the 40-seed mismatch run of the
+transistors, and its offset sigma 0.82 mV against 0.79 mV; its |mean| + 3 sigma is 4.39 mV
+against the run's 4.40 mV. The planted minimum-area pair moves the model's figure to 58 to 65 mV
+(row model_output_error) as it moves the transistors' to 70 mV. The output noise agrees with
+.noise within 0.07 % at every corner, and its dominant decade by the 1/f tangent rule is 10 to
+100 kHz.
 
 ## Crossings
 

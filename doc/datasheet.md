@@ -99,7 +99,8 @@ the ea and divider extracted, and are committed with their generator.
 With EN tied to VIN or driven on its own, the enable block keeps the pass device off until EN
 has been high for about 1 us, the bias unit carries current and VIN has passed 2.12 to 2.14 V.
 It takes PG back when VIN falls under 1.64 to 1.66 V (modes_vgood bench, slow ramps, every
-corner). The start-up figures below are least margins over each row's cases.
+corner). The figures below are from the same `make signoff` run (extracted ea and divider), each
+the least margin over its row's cases.
 
 | Case | Limit | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|---|
@@ -157,8 +158,8 @@ ramp.
 
 ## Output error and noise
 
-The model (`model/`, numpy and scipy, run by the `model` bench of `signoff/azocorereg.toml`)
-builds the output error and noise from runs of the blocks at each corner, through the sign-off's
+The model (`model/`, numpy and scipy, run by the `model` bench of `signoff/azocorereg.toml`;
+its figures below are from the same `make signoff` run) builds the output error and noise from runs of the blocks at each corner, through the sign-off's
 header and netlist, so the drawn ea and divider are their extracted layouts. It reads the ea's
 sizes from `spice/ea.spice`, the divider's units from `spice/divider.spice` and the Pelgrom
 coefficients from the kit's `models_global.spice` (nfet 8.2 mV um, pfet 12 mV um, res_high_po
@@ -217,7 +218,8 @@ string with its bottom plate on VOUT. Neighbouring unit columns are pulled 0.15 
 that their guard rings overlap, because abutted rings break hvntm.2 and rpm.2.
 
 Each drawn cell has its own configuration (`signoff/ea.toml`, DC gain; `signoff/divider.toml`,
-ratio error over 40 seeds) with zero DRC errors and LVS matched. Areas are 9937 um^2 for the ea
+ratio error over 40 seeds); in `.ci/run` on a clean clone both read zero DRC errors and LVS
+matched and end SIGNOFF PASS. Areas are 9937 um^2 for the ea
 and 9655 um^2 for the divider.
 
 ![ea (left) and divider (right)](core_layout.png)

@@ -226,3 +226,12 @@ ss_cold, stability at every corner and dropout.
   enhancement inside the loop, an adaptive tail current for the ea triggered on |FB - REF|,
   which needs the drawn ea's tail brought out as a port. The row modes_dip_peak stays listed
   in signoff/pending with its best figure.
+
+## F17. The quiescent-current bench started from an output at -12 V
+
+- Seen: `signoff sim signoff/azocorereg.toml iq`, the first operating point of the run: VOUT at
+  -11.8 to -12.2 V over the four corners, with VIN at 0 V.
+- Cause: the 0.1 mA load was an ideal current sink, which pulls the unpowered output far below
+  ground through whatever conducts, a state no real supply reaches.
+- Fix: the load is 18 kOhm (0.1 mA at 1.8 V), and iq is the VIN current less V(VOUT)/18 kOhm.
+  The first operating point now puts VOUT at 0 V, and iq is unchanged at 21.8 uA (tt).
