@@ -8,7 +8,7 @@ vvin vin_src 0 PWL(0 2.3 5.8m 1.72)
 rvin vin_src vin 0.5
 ren vin en 1k
 
-xdut vin 0 en vref vout azocorereg
+xdut vin 0 en vref refsel 0 0 0 0 0 vout azocorereg
 cl vout 0 400p
 * 10 mA at 1.764 V from a resistor rather than a sink, to keep the run physical once the pass
 * device runs out

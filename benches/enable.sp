@@ -11,7 +11,8 @@ rvin vin_src vin 0.5
 ven en_src 0 PWL(0 0 50u 0 51u {vdd})
 ren en_src en 1k
 
-xdut vin 0 en vref vout azocorereg
+xdut vin 0 en vref refsel 0 0 0 0 0 vout azocorereg
+.csparam vhalf={vdd / 2}
 cl vout 0 400p
 * 0.1 mA always-on logic and 4.9 mA
 rl1 vout 0 18k
@@ -19,7 +20,7 @@ rl2 vout 0 367
 
 .control
 set num_threads=1
-save vin vout en vin_src xdut.pg xdut.nb i(vvin) i(vnbp)
+save vin vout en vin_src xdut.pg xdut.nb xdut.ref xdut.run xdut.ssdone i(vvin) i(vnbp)
 tran 0.1u 400u 0 0.2u
 
 * after start-up
@@ -39,6 +40,15 @@ let ibp = -i(vnbp)
 meas tran ib_end avg ibp from=390u to=400u
 meas tran vo_max max v(vout)
 
+* soft start, from the hold's release until REF is within 1 % of its end value
+meas tran ref_end avg v(xdut.ref) from=390u to=400u
+meas tran t_run when v(xdut.run)=$&vhalf rise=1
+let ref99 = 0.99 * ref_end
+meas tran t_ref99 when v(xdut.ref)=$&ref99 rise=1
+meas tran t_done when v(xdut.ssdone)=$&vhalf rise=1
+let refdev = abs(v(xdut.ref) - ref_end)
+meas tran ref_dev max refdev from=$&t_done to=400u
+
 let vout_err_mv = (vo_end - 1.8) * 1000
 let idis_ua = iv_dis * 1e6
 let vpg_hold_mv = pg_dis * 1000
@@ -49,6 +59,12 @@ let iq_on_ua = (iv_end - vo_end / 18e3 - vo_end / 367) * 1e6
 let ibias_ua = ib_end * 1e6
 let vout_op = vo_end
 let vout_peak_mv = vo_max * 1000
+let t_ramp_us = (t_ref99 - t_run) * 1e6
+let ref_dev_mv = ref_dev * 1000
+let ref_mv = ref_end * 1000
+echo "t_ramp_us = $&t_ramp_us"
+echo "ref_dev_mv = $&ref_dev_mv"
+echo "ref_mv = $&ref_mv"
 echo "vout_err_mv = $&vout_err_mv"
 echo "idis_ua = $&idis_ua"
 echo "vpg_hold_mv = $&vpg_hold_mv"
@@ -61,6 +77,6 @@ echo "vout_peak_mv = $&vout_peak_mv"
 
 * start-up for tools/ready.py and the datasheet
 wrdata ready.txt v(vout)
-wrdata enable.txt v(vin) v(en) v(vout)
+wrdata enable.txt v(vin) v(en) v(vout) v(xdut.ref)
 .endc
 .end

@@ -9,7 +9,7 @@ vvin vin_src 0 PWL(0 {vfrom} 20u {vfrom} {20u + tedge} {vto} 70u {vto} {70u + te
 rvin vin_src vin 0.5
 ren vin en 1k
 
-xdut vin 0 en vref vout azocorereg
+xdut vin 0 en vref refsel 0 0 0 0 0 vout azocorereg
 cl vout 0 400p
 iload vout 0 5m
 

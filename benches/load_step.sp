@@ -8,7 +8,7 @@ vvin vin_src 0 {vdd}
 rvin vin_src vin 0.5
 ren vin en 1k
 
-xdut vin 0 en vref vout azocorereg
+xdut vin 0 en vref refsel 0 0 0 0 0 vout azocorereg
 cl vout 0 400p
 * up at 50 us, down at 150 us
 iload vout 0 PWL(0 {ilow} 50u {ilow} {50u + tedge} {ihigh} 150u {ihigh} {150u + tedge} {ilow})

@@ -1,13 +1,14 @@
 azocorereg mismatch: untrimmed output error and the amplifier's offset at 5 mA
 .include spice/azocorereg.spice
 .include benches/harness.inc
+.include benches/running.inc
 
 vvin vin_src 0 {vdd}
 rvin vin_src vin 0.5
 ren vin en 1k
 
 * the sign-off sets the mismatch and its seed, one sample a run
-xdut vin 0 en vref vout azocorereg
+xdut vin 0 en vref refsel 0 0 0 0 0 vout azocorereg
 cl vout 0 400p
 iload vout 0 5m
 

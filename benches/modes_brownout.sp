@@ -9,7 +9,7 @@ vvin vin_src 0 PWL(0 0 20u {vdd} 150u {vdd} 170u {vlo} 220u {vlo} {220u + tret} 
 rvin vin_src vin 0.5
 ren vin en 1k
 
-xdut vin 0 en vref vout azocorereg
+xdut vin 0 en vref refsel 0 0 0 0 0 vout azocorereg
 cl vout 0 400p
 * always-on logic, 0.1 mA
 rl vout 0 18k

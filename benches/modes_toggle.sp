@@ -16,7 +16,7 @@ ven en_src 0 PWL(0 0 20u {vdd} 150u {vdd}
 + 248.01u 0 250u 0 250.01u {vdd})
 ren en_src en 1k
 
-xdut vin 0 en vref vout azocorereg
+xdut vin 0 en vref refsel 0 0 0 0 0 vout azocorereg
 cl vout 0 400p
 * 0.1 mA always-on logic and 4.9 mA
 rl1 vout 0 18k

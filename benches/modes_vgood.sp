@@ -9,7 +9,7 @@ vvin vin_src 0 PWL(0 0 20u {vdd} 60u {vdd} {60u + (vdd - 1.5) / 1e4} 1.5 {80u + 
 rvin vin_src vin 0.5
 ren vin en 1k
 
-xdut vin 0 en vref vout azocorereg
+xdut vin 0 en vref refsel 0 0 0 0 0 vout azocorereg
 cl vout 0 400p
 * always-on logic, 0.1 mA
 rl vout 0 18k
@@ -20,8 +20,8 @@ let tstop = 100u + 2 * tfall
 tran 200n $&tstop 0 200n
 
 * the hold is on while HG is low
-meas tran t_back when v(xdut.xen.hg)=0.8 fall=last
-meas tran t_go when v(xdut.xen.hg)=0.8 rise=last
+meas tran t_back when v(xdut.run)=0.8 fall=last
+meas tran t_go when v(xdut.run)=0.8 rise=last
 meas tran vin_back find v(vin) at=t_back
 meas tran vin_go find v(vin) at=t_go
 

@@ -1,13 +1,14 @@
 azocorereg psrr: supply rejection at 5 mA
 .include spice/azocorereg.spice
 .include benches/harness.inc
+.include benches/running.inc
 
 * ripple on the supply source
 vvin vin_src 0 dc {vdd} ac 1
 rvin vin_src vin 0.5
 ren vin en 1k
 
-xdut vin 0 en vref vout azocorereg
+xdut vin 0 en vref refsel 0 0 0 0 0 vout azocorereg
 cl vout 0 400p
 iload vout 0 5m
 
@@ -18,7 +19,9 @@ set num_threads=1
 op
 let ibias_ua = -i(vnbp) * 1e6
 let vout_op = v(vout)
+let sel = v(xdut.xref.sel) / v(vin)
 echo "ibias_ua = $&ibias_ua"
+echo "sel = $&sel"
 echo "vout = $&vout_op"
 
 * rejection at the pins

@@ -1,12 +1,13 @@
 azocorereg window: VOUT over the load range at one VIN
 .include spice/azocorereg.spice
 .include benches/harness.inc
+.include benches/running.inc
 
 vvin vin_src 0 {vdd}
 rvin vin_src vin 0.5
 ren vin en 1k
 
-xdut vin 0 en vref vout azocorereg
+xdut vin 0 en vref refsel 0 0 0 0 0 vout azocorereg
 cl vout 0 400p
 iload vout 0 dc 0.1m
 

@@ -5,7 +5,11 @@ The plan was reviewed before the first circuit (DR1 to DR8, and S1 from a second
 plan) and after the first cut, on the landed regulator and the plan's second phase (DR9 to
 DR18). The enable block's VIN-good input, which gave enable a VREF port that the plan did not
 have, was reviewed on its own, with runs of the regulator (E1, E2), and so was a PG slew boost
-proposed for E1 (B1 to B4), which was then removed. Each row gives the failing
+proposed for E1 (B1 to B4), which was then removed. The plan's fourth phase, the on-chip
+reference with its soft start and a latched selector, was reviewed before any of it was
+designed (R1 to R5); R3 concerns the READY output, which is not built yet, and is listed in
+``signoff/pending``. Three faults met while the reference was built and run (S2 to S4) were
+added after. Each row gives the failing
 case as found, its severity, the fix or the reason for none, and the test or run that now
 covers it. A run named ``signoff sim ... BENCH`` is
 ``signoff sim signoff/azocorereg.toml BENCH --corner C``; figures are from the extracted ea and
@@ -183,3 +187,59 @@ Severity: *high* breaks a limit of the specification at a corner; *medium* leave
        1772 mV at ff_hot, and after VIN reaches 2.3 V the ready time counts any exit from the
        window
      - modes rows modes_brownout_ready and modes_ramp_ready
+   * - R1
+     - A 1 kHz filter on REF leaves it at 0.14 V when the ramp ends, so VOUT takes about 650 us
+       to settle and VIN-good against the filtered REF reads any VIN as good; a REFSEL change
+       while enabled drops REF through the filter
+     - high
+     - the filter resistor is out of REF's path until the hand-over (the soft start drives REF
+       directly); VIN-good compares against REFU, before the filter; the VIN-good latch sets only
+       with REFOK; REFSEL is latched, transparent until RUN
+     - rows ref_ramp (at most 25 us), ref_settled (at most 0.5 mV from the soft start's end),
+       startup_bandgap and function_bandgap on the enable bench at every corner
+   * - R2
+     - A MOS amplifier of the ea's size times a gain of 10 puts 32 uV of 1/f noise at REF; 37.2
+       dB from VIN to VOUT and 46.5 dB from VIN to REF add to 34.6 dB
+     - high
+     - a Brokaw cell on the kit's NPN, whose gm R divides the mirror's noise; a 51 pF MIM filter;
+       a MIM on the mirror node for VIN rejection
+     - rows ref_noise_bandgap (at most 30 uV at REF, model's block run) and psrr_bandgap (at
+       least 35 dB) at every corner; ``benches/blocks/bandgap_psrr.sp`` and ``bandgap_noise.sp``
+   * - R4
+     - A PTAT trim cancels a flat error at 27 C only and leaves 0.22 of it at -40 C, and codes
+       of 0.2 % span -3.2 / +3.0 %
+     - high
+     - the code picks a tap of an equal-unit divider on the cell's output at a gate, a ratio
+       flat in temperature, in steps of 0.287 %, spanning -4.6 / +4.3 %
+     - trim bench, 40 seeds at every corner: rows trim_error, trim_code and trim_monotonic
+   * - R5
+     - Iq with an 8 uA bandgap is 29.8 of 30 uA; 1920 separate trim runs take 29 minutes; a ramp
+       current from the constant-gm bias stretches to 32 us at ss_cold
+     - medium
+     - the bandgap draws about 4 uA; one ngspice run a seed and corner, a dc sweep of the code
+       with an op only where a point strays; the ramp current is REFU over a 1.8 MOhm poly
+       resistor
+     - rows quiescent_bandgap (at most 30 uA, tt), bandgap_current (at most 6 uA) and ref_ramp;
+       the trim bench's time in the README
+   * - S2
+     - With EN tied to VIN the select latch held what it powered up in, the bandgap side with
+       REFSEL high, and VOUT hid it
+     - high
+     - the latch is transparent while RUN is low (``doc/failures.md``, F18)
+     - row bandgap_off on the iq bench (EN tied to VIN) at every corner; rows select_psrr and
+       select_psrr_bandgap
+   * - S3
+     - On a 1 us VIN ramp at fs_hot the bandgap's kick overdrove the core, which then
+       collapsed with the start-up flag set; a mismatch sample never started
+     - high
+     - a start-up that re-arms, and a detector threshold with a margin of two (F24)
+     - rows bandgap_ready and bandgap_vbg at every corner; the trim bench's start-up of 160
+       seeds
+   * - S4
+     - A DC solution keeps the select latch on the VREF side with REFSEL low, which is what a
+       REFSEL change while enabled must leave; operating points and sweep points can land there
+     - medium
+     - kept in the circuit; benches that start from an operating point take the running state
+       from nodesets or a start-up transient, and print the selector's state (F19, F25)
+     - rows select_psrr_bandgap, and the trim bench's check of every latch at every point
+

@@ -8,10 +8,12 @@ extracted layouts; every quantity is read at a net or a source, never a device p
     S_out(f) = |T/(1 + T)|^2 / |beta|^2 (S_ea + S_ref + S_div)
     vn_out   = sqrt(integral of S_out from 10 Hz to 100 kHz)
 
-S_ea is the ea's input-referred density fitted as Sw + K/f^alpha, S_ref the 10 kOhm
-reference resistor's thermal noise at REF, S_div the divider's at FB with VOUT held, beta(f)
-the divider's ratio and T(f) the loop gain at 5 mA (tools/loopgain.py). The regulator's own
-.noise at 5 mA gives noise_err_pct. Output error is in model/error.py, with gm1 and gm3 from
+S_ea is the ea's input-referred density fitted as Sw + K/f^alpha, S_ref the noise at REF of the
+reference path in its settled state (the selected reference, the selector and the filter, into
+the ea's REF gates), S_div the divider's at FB with VOUT held, beta(f) the divider's ratio and
+T(f) the loop gain at 5 mA (tools/loopgain.py). The regulator's own .noise at 5 mA gives
+noise_err_pct, with the bench's 1.2 V through 10 kOhm selected, and noise_err_bg_pct with the
+bandgap selected. Output error is in model/error.py, with gm1 and gm3 from
 a gm/ID sweep of one pair unit and one mirror unit (|VDS| = 1 V, VSB = 0) read at the tail
 current measured in the ea's VSS lead.
 
@@ -38,6 +40,14 @@ VNOM = 1.8
 LIMIT = 24e-3
 SAMPLES = 20000
 NOISE_SWEEP = "dec 20 1 1meg"
+# VREF selected (the specification's rows), then the bandgap
+REFSELS = (1, 0)
+# start-ups: VIN ramp, RUN's rise in the reference path's run, end
+START_RAMP, RUN_AT, START_END = 10e-6, 40e-6, 150e-6
+# current injected into the bandgap's C2 for its sensitivity, about 1 % of the branch
+INJECT = 10e-9
+REF_NODES = ("xref.", "xbg.", "xbias.", "nb", "ref", "refu", "vbg", "rdyr", "refok", "bgenb",
+             "ssdone")
 BOLTZMANN = 1.380649e-23
 
 
@@ -49,6 +59,35 @@ def read_columns(path, ncols):
     if d.shape[1] != 2 * ncols or d.shape[0] < 10 or not np.all(np.isfinite(d)):
         raise spicerun.SpiceError(f"{path}: unexpected data, shape {d.shape}")
     return d[:, 0], d[:, 1::2]
+
+
+def on_same_grid(run, name, f):
+    """The one column of a block run's wrdata file, which must be on the frequency grid f."""
+    g, y = read_columns(os.path.join(run, name), 1)
+    if g.shape != f.shape or not np.allclose(g, f):
+        raise spicerun.SpiceError(f"{name}: its frequency grid differs from the ea run's")
+    return y[:, 0]
+
+
+def started(run, name, prefixes):
+    """Nodesets from a start-up's end state, so that each op lands in the running state: a DC
+    solution can hold the latches either way, and gmin stepping drops plain nodesets."""
+    path = os.path.join(run, name)
+    if not os.path.exists(path):
+        raise spicerun.SpiceError(f"{name} was not written")
+    with open(path) as f:
+        return spicerun.nodesets(f.read(), prefixes)
+
+
+def settled(log, refsel, where, name):
+    """The printed value `name` of a run whose reference path must be settled with the reference
+    that refsel selects; a latch in the other state, or the soft start not over, fails."""
+    sel = spicerun.value(log, "sel", where)
+    if abs(sel - refsel) > 0.1:
+        raise spicerun.SpiceError(f"{where}: the selector reads {sel:.3g} of VIN, not {refsel}")
+    if spicerun.value(log, "ssdone", where) < 0.9:
+        raise spicerun.SpiceError(f"{where}: the soft start is not over")
+    return spicerun.value(log, name, where)
 
 
 def includes(env):
@@ -96,13 +135,10 @@ wrdata ea_noise.txt inoise_spectrum
 
 
 def divider_deck(env):
-    """The divider with VOUT held: its thermal noise at FB and its ratio; the bench's 10 kOhm
-    reference resistor into the ea's REF gate."""
-    return f"""model: divider and reference resistor noise
+    """The divider with VOUT held: its thermal noise at FB and its ratio."""
+    return f"""model: divider noise and ratio
 {includes(env)}vout vout 0 dc 1.8 ac 1
 xdiv vout fb 0 divider
-vrs rs 0 dc 1.2 ac 1
-rref rs ref 10k
 .control
 op
 let idiv = -i(vout)
@@ -110,9 +146,6 @@ echo "idiv = $&idiv"
 noise v(fb) vout {NOISE_SWEEP}
 setplot previous
 wrdata div_noise.txt onoise_spectrum
-noise v(ref) vrs {NOISE_SWEEP}
-setplot previous
-wrdata ref_noise.txt onoise_spectrum
 ac {NOISE_SWEEP}
 wrdata div_ratio.txt mag(v(fb))
 .endc
@@ -120,7 +153,110 @@ wrdata div_ratio.txt mag(v(fb))
 """
 
 
-def gmid_deck(env, nunit, punit):
+def ref_circuit(env, refsel, gates, run_source):
+    """The reference path: the bias, the bandgap at code 0, and the ref block feeding the ea's REF
+    gates. VREF is the bench's 1.2 V through 10 kOhm; refsel 1 selects it, 0 the bandgap."""
+    vdd = env["vdd"]
+    loads = "\n".join(
+        f"xg{k} 0 ref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={w} l={l} ad={0.29 * w:.4g} "
+        f"as={0.29 * w:.4g} pd={2 * w + 0.58:.4g} ps={2 * w + 0.58:.4g}"
+        for k, (w, l) in enumerate(gates))
+    return f"""{includes(env)}vin vin 0 {run_source[0]}
+venb enb 0 0
+xbias vin 0 enb nb bias
+xbg vin 0 bgenb 0 0 0 0 0 vbg rdyr bandgap
+vrs rs 0 dc 1.2 ac 1
+rref rs vref 10k
+esel refsel 0 vin 0 {refsel}
+vrun run 0 {run_source[1]}
+xref vin 0 enb refsel vref vbg rdyr run nb ref refu refok bgenb ssdone ref
+{loads}
+"""
+
+
+def ref_start_deck(env, refsel, gates):
+    """Start-up of the reference path: VIN ramps, RUN rises once the bandgap is ready, and the
+    soft start runs to its end. The end state is written to ref_start_REFSEL.ic."""
+    vdd = env["vdd"]
+    sources = (f"pwl(0 0 {START_RAMP} {vdd})", f"pwl(0 0 {RUN_AT} 0 {RUN_AT + 1e-6} {vdd})")
+    return f"""model: start-up of the reference path, refsel {refsel}
+{ref_circuit(env, refsel, gates, sources)}.control
+tran 0.1u {START_END} 0 0.5u
+wrnodev ref_start_{refsel}.ic
+.endc
+.end
+"""
+
+
+def ref_deck(env, refsel, gates, start):
+    """The reference path settled, from its start-up's end state; its noise at REF is the
+    reference's term."""
+    vdd = env["vdd"]
+    return f"""model: reference noise at REF, refsel {refsel}
+{ref_circuit(env, refsel, gates, (vdd, vdd))}{start}
+.control
+op
+let refv = v(ref)
+let refu = v(refu)
+let vbgv = v(vbg)
+let selv = v(xref.sel) / v(vin)
+let done = v(ssdone) / v(vin)
+echo "ref = $&refv"
+echo "refu = $&refu"
+echo "vbg = $&vbgv"
+echo "sel = $&selv"
+echo "ssdone = $&done"
+noise v(ref) vrs {NOISE_SWEEP}
+setplot previous
+wrdata ref_noise_{refsel}.txt onoise_spectrum
+.endc
+.end
+"""
+
+
+def bandgap_circuit(env, vin):
+    return f"""{includes(env)}vin vin 0 {vin}
+xbg vin 0 0 0 0 0 0 0 vbg rdyr bandgap
+iinj 0 xbg.c2 dc 0
+"""
+
+
+def bandgap_start_deck(env):
+    """Start-up of the bandgap alone at code 0; the end state is written to bg_start.ic."""
+    return f"""model: start-up of the bandgap
+{bandgap_circuit(env, f"pwl(0 0 {START_RAMP} {env['vdd']})")}.control
+tran 0.1u {START_END} 0 0.5u
+wrnodev bg_start.ic
+.endc
+.end
+"""
+
+
+def bandgap_deck(env, start):
+    """VBG's sensitivity to a current injected into C2, from the settled point, and the mirror's
+    gate voltage, VIN - V(D)."""
+    return f"""model: the bandgap's sensitivity to its mirror
+{bandgap_circuit(env, env['vdd'])}{start}
+* idle digital inverter, so that each point of the dc sweep starts from the last
+aidle idle_in idle_out idle
+.model idle d_inverter
+.control
+op
+let vsg = v(vin) - v(xbg.d)
+let vbgv = v(vbg)
+let ready = v(rdyr) / v(vin)
+echo "vsg = $&vsg"
+echo "vbg = $&vbgv"
+echo "rdyr = $&ready"
+dc iinj {-INJECT} {INJECT} {INJECT}
+let dvdi = (v(vbg)[2] - v(vbg)[0]) / {2 * INJECT}
+echo "dvbg_di = $&dvdi"
+.endc
+.end
+"""
+
+
+def gmid_deck(env, nunit, punit, tag=""):
     """gm/ID of one pair unit and one mirror unit against their drain current, |VDS| = 1 V."""
     (wn, ln), (wp, lp) = nunit, punit
     return f"""model: gm/ID of the ea's units
@@ -133,36 +269,59 @@ vdp dp 0 1
 xp dp gp sp sp sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={lp} ad={0.29 * wp:.4g} as={0.29 * wp:.4g} pd={2 * wp + 0.58:.4g} ps={2 * wp + 0.58:.4g}
 .control
 dc vg 0.2 2 0.002
-wrdata gmid_n.txt i(vdn)
+wrdata gmid_n{tag}.txt i(vdn)
 dc vgp -0.2 -2 -0.002
-wrdata gmid_p.txt i(vdp)
+wrdata gmid_p{tag}.txt i(vdp)
 .endc
 .end
 """
 
 
-def regulator_deck(env):
-    """The whole regulator at 5 mA, its own .noise at VOUT."""
+def regulator_circuit(env, refsel, load):
     harness = os.path.join(ROOT, "benches", "harness.inc")
     top = os.path.join(ROOT, "spice", "azocorereg.spice")
-    return f"""model: the regulator's own output noise at 5 mA
-{includes(env)}.include {top}
+    return f"""{includes(env)}.include {top}
 .include {harness}
-vvin vin_src 0 dc {env['vdd']} ac 1
+.param refsel={refsel}
 rvin vin_src vin 0.5
 ren vin en 1k
-xdut vin 0 en vref vout azocorereg
+xdut vin 0 en vref refsel 0 0 0 0 0 vout azocorereg
 cl vout 0 {CLOAD}
-iload vout 0 {ILOAD}
+{load}
+"""
+
+
+def regulator_start_deck(env, refsel):
+    """Start-up of the whole regulator on a VIN ramp, EN tied to VIN, into 5 mA of resistive
+    load; the end state is written to reg_start_REFSEL.ic."""
+    return f"""model: start-up of the regulator, refsel {refsel}
+{regulator_circuit(env, refsel, f"rl vout 0 {VNOM / ILOAD:.6g}")}vvin vin_src 0 pwl(0 0 {START_RAMP} {env['vdd']})
+.control
+tran 0.1u {START_END} 0 0.5u
+wrnodev reg_start_{refsel}.ic
+.endc
+.end
+"""
+
+
+def regulator_deck(env, refsel, start):
+    """The whole regulator at 5 mA from its start-up's end state, its own .noise at VOUT."""
+    return f"""model: the regulator's own output noise at 5 mA, refsel {refsel}
+{regulator_circuit(env, refsel, f"iload vout 0 {ILOAD}")}vvin vin_src 0 dc {env['vdd']} ac 1
+{start}
 .control
 op
 let ibias = -i(vnbp)
 let vo = v(vout)
+let selv = v(xdut.xref.sel) / v(vin)
+let done = v(xdut.ssdone) / v(vin)
 echo "ibias = $&ibias"
 echo "vout = $&vo"
+echo "sel = $&selv"
+echo "ssdone = $&done"
 noise v(vout) vvin {NOISE_SWEEP}
 setplot previous
-wrdata reg_noise.txt onoise_spectrum
+wrdata reg_noise_{refsel}.txt onoise_spectrum
 .endc
 .end
 """
@@ -180,6 +339,17 @@ def gm_over_id(vgs, current, at):
         raise spicerun.SpiceError(f"{at:.3g} A lies outside the sweep, {i.min():.3g} to {i.max():.3g} A")
     order = np.argsort(i)
     return float(np.interp(np.log(at), np.log(i[order]), np.abs(slope[order])))
+
+
+def gm_at(vgs, current, at):
+    """gm = dID/dVGS of a gate sweep, read at gate voltage `at`."""
+    vgs = np.asarray(vgs, dtype=float)
+    i = np.abs(np.asarray(current, dtype=float))
+    order = np.argsort(vgs)
+    vgs, i = vgs[order], i[order]
+    if not vgs[0] <= at <= vgs[-1]:
+        raise spicerun.SpiceError(f"{at:.3g} V lies outside the sweep, {vgs[0]:.3g} to {vgs[-1]:.3g} V")
+    return float(np.interp(at, vgs, np.gradient(i, vgs)))
 
 
 def loop_gain_5ma(env, run):
@@ -218,6 +388,8 @@ def main():
             sides = error.ea_sides(f.read())
         with open(os.path.join(ROOT, "spice", "divider.spice")) as f:
             top, bottom = error.divider_chain(f.read())
+        with open(os.path.join(ROOT, "spice", "bandgap.spice")) as f:
+            mirror = error.bandgap_mirror(f.read())
         with open(os.path.join(error.KIT, "models_global.spice")) as f:
             kit = f.read()
         with open(os.path.join(error.KIT, "models_fet.spice")) as f:
@@ -245,54 +417,77 @@ def main():
         gm1 = gm_over_id(vg, i_n[:, 0], half / len(sides["m1"])) * half
         gm3 = gm_over_id(-vgp, i_p[:, 0], half / len(sides["m3"])) * half
 
-        # divider and reference resistor
+        # divider
         log = spicerun.run(run, "divider", divider_deck(env))
-        fd, sd = read_columns(os.path.join(run, "div_noise.txt"), 1)
-        fr, sr = read_columns(os.path.join(run, "ref_noise.txt"), 1)
-        fb_, ratio = read_columns(os.path.join(run, "div_ratio.txt"), 1)
-        for g in (fd, fr, fb_):
-            if g.shape != f.shape or not np.allclose(g, f):
-                raise spicerun.SpiceError("the block runs' frequency grids differ")
-        s_div = sd[:, 0] ** 2
-        s_ref = sr[:, 0] ** 2
-        beta = np.abs(ratio[:, 0])
         r_all = VNOM / spicerun.value(log, "idiv", "divider")
+        s_div = on_same_grid(run, "div_noise.txt", f) ** 2
+        beta = np.abs(on_same_grid(run, "div_ratio.txt", f))
+
+        # reference path, with each reference selected
+        s_ref, vref_at = {}, {}
+        for refsel in REFSELS:
+            spicerun.run(run, f"ref_start{refsel}", ref_start_deck(env, refsel, sides["m2"]))
+            start = started(run, f"ref_start_{refsel}.ic", REF_NODES)
+            log = spicerun.run(run, f"ref{refsel}", ref_deck(env, refsel, sides["m2"], start))
+            vref_at[refsel] = settled(log, refsel, f"ref{refsel}", "ref")
+            s_ref[refsel] = on_same_grid(run, f"ref_noise_{refsel}.txt", f) ** 2
+
+        # the bandgap's spread, from its mirror
+        spicerun.run(run, "bandgap_start", bandgap_start_deck(env))
+        log = spicerun.run(run, "bandgap", bandgap_deck(env, started(run, "bg_start.ic",
+                                                                     ("xbg.", "vbg", "rdyr"))))
+        if spicerun.value(log, "rdyr", "bandgap") < 0.9:
+            raise spicerun.SpiceError("bandgap: not ready at its settled point")
+        vbg = spicerun.value(log, "vbg", "bandgap")
+        dvbg_di = spicerun.value(log, "dvbg_di", "bandgap")
+        spicerun.run(run, "gmid_mirror", gmid_deck(env, sides["m1"][0], mirror[1], "_mirror"))
+        vgp_m, i_m = read_columns(os.path.join(run, "gmid_p_mirror.txt"), 1)
+        gm_mirror = gm_at(-vgp_m, i_m[:, 0], spicerun.value(log, "vsg", "bandgap"))
 
         # loop gain and the regulator's own noise
         flg, t = loop_gain_5ma(env, run)
         t = on_grid(f, flg, t)
-        log = spicerun.run(run, "regulator", regulator_deck(env))
-        vout = spicerun.value(log, "vout", "regulator")
-        ibias = spicerun.value(log, "ibias", "regulator")
-        fs, ss = read_columns(os.path.join(run, "reg_noise.txt"), 1)
-        if fs.shape != f.shape or not np.allclose(fs, f):
-            raise spicerun.SpiceError("the regulator's noise grid differs")
-        s_sim = ss[:, 0] ** 2
+        vout, ibias, s_sim = {}, {}, {}
+        for refsel in REFSELS:
+            where = f"regulator{refsel}"
+            spicerun.run(run, f"regulator_start{refsel}", regulator_start_deck(env, refsel))
+            start = started(run, f"reg_start_{refsel}.ic", ("vout", "xdut."))
+            log = spicerun.run(run, where, regulator_deck(env, refsel, start))
+            vout[refsel] = settled(log, refsel, where, "vout")
+            ibias[refsel] = spicerun.value(log, "ibias", where)
+            s_sim[refsel] = on_same_grid(run, f"reg_noise_{refsel}.txt", f) ** 2
     except (spicerun.SpiceError, ValueError, OSError) as e:
         sys.exit(f"model: {e}")
 
     # output noise
     gain2 = np.abs(t / (1 + t)) ** 2 / beta ** 2
     s_ea = noise.white_flicker(f, sw, kf, alpha)
-    s_out = gain2 * (s_ea + s_ref + s_div)
-    vn = noise.rms(f, s_out, F1, F2)
-    vn_sim = noise.rms(f, s_sim, F1, F2)
-    f_touch, decade = noise.tangent(f, s_out, F1, F2)
-    with open(os.path.join(run, "noise.txt"), "w") as fo:
-        fo.write("# f_hz model_v2_per_hz sim_v2_per_hz\n")
-        for row in zip(f, s_out, s_sim):
-            fo.write(" ".join(f"{x:.6e}" for x in row) + "\n")
+    s_out = {k: gain2 * (s_ea + s_ref[k] + s_div) for k in REFSELS}
+    vn = {k: noise.rms(f, s_out[k], F1, F2) for k in REFSELS}
+    vn_sim = {k: noise.rms(f, s_sim[k], F1, F2) for k in REFSELS}
+    f_touch, decade = noise.tangent(f, s_out[1], F1, F2)
+    for k, name in ((1, "noise.txt"), (0, "noise_bandgap.txt")):
+        with open(os.path.join(run, name), "w") as fo:
+            fo.write("# f_hz model_v2_per_hz sim_v2_per_hz\n")
+            for row in zip(f, s_out[k], s_sim[k]):
+                fo.write(" ".join(f"{x:.6e}" for x in row) + "\n")
 
     # output error
     gm3_gm1 = gm3 / gm1
     sigma_os = error.offset_sigma(sides, a_n, a_p, gm3_gm1)
     sigma_ratio, beta_dc = error.ratio_sigma(top, bottom, a_r)
-    errors = error.monte_carlo(vout, beta_dc, sides, top, bottom, a_n, a_p, a_r, gm3_gm1,
+    errors = error.monte_carlo(vout[1], beta_dc, sides, top, bottom, a_n, a_p, a_r, gm3_gm1,
                                VNOM, SAMPLES, seed)
     mean, sigma = float(np.mean(errors)), float(np.std(errors))
+    sigma_vbg = error.reference_sigma(dvbg_di, gm_mirror, a_p, mirror)
+    sigma_bg = float(np.hypot(sigma, vout[0] / vbg * sigma_vbg))
 
-    print(f"vout = {vout:.6g}")
-    print(f"ibias_ua = {ibias * 1e6:.4g}")
+    print(f"vout = {vout[1]:.6g}")
+    print(f"ibias_ua = {ibias[1] * 1e6:.4g}")
+    print(f"vout_bg = {vout[0]:.6g}")
+    print(f"ibias_bg_ua = {ibias[0] * 1e6:.4g}")
+    print(f"ref_mv = {vref_at[1] * 1e3:.5g}")
+    print(f"ref_bg_mv = {vref_at[0] * 1e3:.5g}")
     print(f"ibias_ea_ua = {ibias_ea * 1e6:.4g}")
     print(f"itail_ua = {itail * 1e6:.4g}")
     print(f"gm1_us = {gm1 * 1e6:.4g}")
@@ -303,21 +498,30 @@ def main():
     print(f"err_sigma_mv = {sigma * 1e3:.4g}")
     print(f"err_3s_mv = {(abs(mean) + 3 * sigma) * 1e3:.4g}")
     print(f"yield_pct = {100 * error.yield_fraction(errors, LIMIT):.5g}")
+    print(f"vbg_mv = {vbg * 1e3:.5g}")
+    print(f"dvbg_di_mv_per_ua = {dvbg_di * 1e-3:.4g}")
+    print(f"gm_mirror_us = {gm_mirror * 1e6:.4g}")
+    print(f"vbg_sigma_mv = {sigma_vbg * 1e3:.4g}")
+    print(f"err_bg_sigma_mv = {sigma_bg * 1e3:.4g}")
+    print(f"err_bg_3s_mv = {3 * sigma_bg * 1e3:.4g}")
     print(f"alpha = {alpha:.4g}")
     print(f"ef_kit = {ef_n:.4g}")
     print(f"ea_white_nv = {math.sqrt(sw) * 1e9:.4g}")
     print(f"ea_corner_hz = {(kf / sw) ** (1 / alpha):.4g}")
     print(f"vn_ea_uv = {noise.rms(f, gain2 * s_ea, F1, F2) * 1e6:.4g}")
-    print(f"vn_ref_uv = {noise.rms(f, gain2 * s_ref, F1, F2) * 1e6:.4g}")
+    print(f"vn_ref_uv = {noise.rms(f, gain2 * s_ref[1], F1, F2) * 1e6:.4g}")
+    print(f"vn_ref_bg_uv = {noise.rms(f, gain2 * s_ref[0], F1, F2) * 1e6:.4g}")
+    print(f"vn_at_ref_bg_uv = {noise.rms(f, s_ref[0], F1, F2) * 1e6:.4g}")
     print(f"vn_div_uv = {noise.rms(f, gain2 * s_div, F1, F2) * 1e6:.4g}")
     r_par = beta[0] * (1 - beta[0]) * r_all
     print(f"div_4ktr_ratio = {float(np.median(s_div[f < 1e3])) / (kt4 * r_par):.4g}")
-    print(f"vn_out_uv = {vn * 1e6:.4g}")
-    print(f"vn_sim_uv = {vn_sim * 1e6:.4g}")
-    print(f"noise_err_pct = {100 * (vn - vn_sim) / vn_sim:.4g}")
+    for k, tag in ((1, ""), (0, "_bg")):
+        print(f"vn_out{tag}_uv = {vn[k] * 1e6:.4g}")
+        print(f"vn_sim{tag}_uv = {vn_sim[k] * 1e6:.4g}")
+        print(f"noise_err{tag}_pct = {100 * (vn[k] - vn_sim[k]) / vn_sim[k]:.4g}")
     print(f"tangent_hz = {f_touch:.4g}")
     print(f"dominant_decade_hz = {decade:.4g}")
-    share = noise.band(f, s_out, decade, min(10 * decade, F2)) / vn ** 2
+    share = noise.band(f, s_out[1], decade, min(10 * decade, F2)) / vn[1] ** 2
     print(f"decade_share_pct = {100 * share:.4g}")
 
 

@@ -6,6 +6,13 @@
 
 The kit draws one threshold shift for each instance, A/sqrt(w l mult) with w and l in um, so a
 side of n separate units averages n draws.
+
+With the bandgap selected, its collector mirror sets the reference's spread:
+
+    sigma(VBG) = |dVBG/dI_C2| gm2 A_p sqrt(1/(W1 L1) + 1/(W2 L2))
+
+where a threshold shift of the copy on C2 adds gm2 times it to C2's current, and dVBG/dI_C2 is
+read from a current injected into C2 at the settled point.
 """
 import os
 import re
@@ -110,6 +117,27 @@ def divider_chain(text):
     if len(used) != len(edges):
         raise ValueError("the divider has units outside its two chains")
     return top, bottom
+
+
+def bandgap_mirror(text):
+    """(w, l) of the bandgap's collector mirror: the pfet diode on D and its copy on C2, each one
+    device with its source on VIN and its gate on D."""
+    found = {"D": [], "C2": []}
+    for name, nodes, model, p in instances(text, "bandgap"):
+        if model != PFET or len(nodes) != 4 or "w" not in p or "l" not in p:
+            continue
+        d, g, s, _ = (n.upper() for n in nodes)
+        if g == "D" and s == "VIN" and d in found:
+            found[d].append((p["w"], p["l"]))
+    if len(found["D"]) != 1 or len(found["C2"]) != 1:
+        raise ValueError(f"the bandgap's mirror is not one diode on D and one copy on C2: {found}")
+    return found["D"][0], found["C2"][0]
+
+
+def reference_sigma(dvbg_di, gm2, a_p, mirror):
+    """sigma(VBG), V, from the collector mirror's threshold mismatch."""
+    (w1, l1), (w2, l2) = mirror
+    return float(abs(dvbg_di) * gm2 * a_p * np.sqrt(1 / (w1 * l1) + 1 / (w2 * l2)))
 
 
 def side_variance(a_vt, units):

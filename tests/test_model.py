@@ -125,6 +125,22 @@ def test_ea_without_loads_fails():
         error.ea_sides(case("ea_no_loads.spice"))
 
 
+def test_bandgap_mirror_and_its_sigma():
+    mirror = error.bandgap_mirror(case("bandgap_mirror.spice"))
+    assert mirror == ((40, 5), (20, 5))
+    # 1 mV/uA, 20 uS and 12 mV um over 200 and 100 um^2
+    expect = 1e3 * 20e-6 * 12e-3 * math.sqrt(1 / 200 + 1 / 100)
+    assert error.reference_sigma(1e3, 20e-6, 12e-3, mirror) == pytest.approx(expect, rel=1e-9)
+    assert error.reference_sigma(-1e3, 20e-6, 12e-3, mirror) == pytest.approx(expect, rel=1e-9)
+
+
+def test_bandgap_mirror_that_is_not_one_copy_fails():
+    with pytest.raises(ValueError):
+        error.bandgap_mirror(case("bandgap_two_copies.spice"))
+    with pytest.raises(ValueError):
+        error.bandgap_mirror(case("ea_two_units.spice"))
+
+
 def test_ratio_sigma_of_one_over_two_units():
     top, bottom = error.divider_chain(case("divider_1_2.spice"))
     assert (len(top), len(bottom)) == (1, 2)
@@ -190,6 +206,17 @@ def test_gm_over_id_of_weak_and_strong_inversion():
     assert bench.gm_over_id(v, strong, 1e-4 * 0.25) == pytest.approx(4.0, rel=0.02)
     with pytest.raises(spicerun.SpiceError):
         bench.gm_over_id(v, weak, 1e-15)
+
+
+def test_gm_at_a_gate_voltage():
+    v = np.linspace(0.2, 2, 901)
+    square = 1e-4 * np.clip(v - 0.7, 0, None) ** 2         # gm = 2e-4 (VGS - 0.7)
+    assert bench.gm_at(v, square, 1.2) == pytest.approx(1e-4, rel=0.01)
+    assert bench.gm_at(v, square, 1.7) == pytest.approx(2e-4, rel=0.01)
+    # a pfet sweep reads negative drain current and a falling gate voltage
+    assert bench.gm_at(v[::-1], -square[::-1], 1.2) == pytest.approx(1e-4, rel=0.01)
+    with pytest.raises(spicerun.SpiceError):
+        bench.gm_at(v, square, 2.5)
 
 
 def test_value_reads_one_printed_number():

@@ -16,7 +16,7 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join("build", "crossings")
-BENCHES = ["enable", "window", "stability", "load_step", "psrr", "iq"]
+BENCHES = ["enable", "bandgap", "window", "stability", "load_step", "psrr", "iq"]
 
 # name, process, vdd, temp, res, cap
 CROSSINGS = [

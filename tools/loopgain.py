@@ -158,7 +158,7 @@ rvin vin_src vin 0.5
 ren vin en 1k
 iload vout 0 {iload}
 cl vout 0 {cload}
-xdut vin 0 en vref vout fb fb_ea azocorereg_lg
+xdut vin 0 en vref refsel 0 0 0 0 0 vout fb fb_ea azocorereg_lg
 .param lgv=1 lgi=0
 vlg fb_ea fb dc 0 ac {{lgv}}
 ilg 0 fb dc 0 ac {{lgi}}

@@ -17,12 +17,15 @@ vectors has 2n columns, and every scale column must be the same.
 | lg.txt        | stability | as loopgain.read_runs reads them                           |
 | psrr.txt      | psrr      | f (Hz), PSRR (dB)                                          |
 | window.txt    | window    | load current (A), VOUT (V)                                 |
-| enable.txt    | enable    | t (s), VIN (V), t, EN (V), t, VOUT (V)                     |
+| enable.txt    | enable    | t (s), VIN (V), t, EN (V), t, VOUT (V), t, REF (V)         |
 | modes.txt     | modes     | t (s), VIN source (V), t, EN (V), t, VOUT (V)              |
 | line.txt      | line      | a name line, then t (s) and VIN, VOUT for 10 us and 1 us   |
 | load_step.txt | load_step | a name line, then t (s) and VOUT, load (A) for 10 us, 100 ns |
 | noise.txt     | model     | a '#' line, then f (Hz), model and .noise density (V^2/Hz) |
+| trim_cold.txt | trim      | temperature (C) from 27 to -40, VOUT (V), one file a seed  |
+| trim_hot.txt  | trim      | temperature (C) from 27 to 85, VOUT (V), one file a seed   |
 """
+import glob
 import itertools
 import os
 import re
@@ -157,6 +160,12 @@ def simulate(bench, at):
         raise PlotError(f"{bench}: cannot confirm that the ea and divider were extracted "
                         f"(see {log})")
 
+    # a bench with mismatch samples has one folder a sample
+    samples = sorted(glob.glob(os.path.join(out, "spec", bench, f"{CORNER}_sample_*")))
+    if not at and samples:
+        return [({"sample": os.path.basename(folder).rsplit("_", 1)[1]}, folder)
+                for folder in samples]
+
     keys = list(at)
     runs = []
     for combination in itertools.product(*at.values()):
@@ -254,14 +263,15 @@ def draw_load_regulation(runs, png):
 
 def draw_enable(runs, png):
     path = os.path.join(runs[0][1], "enable.txt")
-    t, (vin, en, vout) = read_vectors(path, 3)
+    t, (vin, en, vout, ref) = read_vectors(path, 4)
     if t[-1] < ENABLE_SPAN:
         raise PlotError(f"{path}: ends at {t[-1]:g} s, before {ENABLE_SPAN:g} s")
 
     # start-up is over by about 60 us; the rest of the run only holds VOUT at 5 mA
     keep = t <= ENABLE_SPAN
-    draw_cases(t[keep], [(None, [("VIN", vin[keep]), ("EN", en[keep])], vout[keep])],
-               "VIN, EN (V)", title("enable", "start-up from EN, 5 mA"), png)
+    draw_cases(t[keep], [(None, [("VIN", vin[keep]), ("EN", en[keep]), ("REF", ref[keep])],
+                          vout[keep])],
+               "VIN, EN, REF (V)", title("enable", "start-up from EN, 5 mA"), png)
 
 
 def draw_ramp(runs, png):
@@ -333,6 +343,24 @@ def draw_noise(runs, png):
     save(fig, png)
 
 
+def draw_trim(runs, png):
+    fig, axes = figure()
+    ax = axes[0, 0]
+    for _, folder in runs:
+        cold = read_table(os.path.join(folder, "trim_cold.txt"), 2)
+        hot = read_table(os.path.join(folder, "trim_hot.txt"), 2)
+        walk = np.concatenate([cold, hot])
+        walk = walk[np.argsort(walk[:, 0], kind="stable")]
+        ax.plot(walk[:, 0], (walk[:, 1] - 1.8) * 1e3, color="C0", linewidth=0.6)
+    for bound in (-18, 18):
+        ax.axhline(bound, color="C3", linewidth=0.8)
+    ax.set_xlabel("temperature (C)")
+    ax.set_ylabel("VOUT - 1.8 V (mV)")
+    ax.grid(True, linewidth=0.3)
+    ax.set_title(title("trim", f"{len(runs)} seeds, each at its own code, 3.0 V, 5 mA"))
+    save(fig, png)
+
+
 # png name, bench, --at values, drawing. cload is given at its 400 pF default only to keep
 # out the phase_margin_cload row's runs at 360 and 440 pF.
 CURVES = [
@@ -344,6 +372,7 @@ CURVES = [
     ("line", "line", {}, draw_line),
     ("load_step", "load_step", {}, draw_load_step),
     ("noise", "model", {}, draw_noise),
+    ("trim", "trim", {}, draw_trim),
 ]
 
 

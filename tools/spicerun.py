@@ -36,3 +36,19 @@ def value(log, name, where=""):
         return float(found[0])
     except ValueError:
         raise SpiceError(f"{where}: {name} = {found[0]} is not a number") from None
+
+
+def nodesets(ic, prefixes, skip=None):
+    """.nodeset lines from the .ic lines that wrnodev writes, for the nodes whose names start
+    with one of prefixes, less those that the regular expression skip matches whole.
+
+    A bench's own nodes are left to their sources: a nodeset that disagrees with the source on
+    its node (a trim pin at another code, VIN at 2.3 V) sends the op into gmin stepping, which on
+    the whole regulator ended with the select latch on the VREF side.
+    """
+    found = re.findall(r"(?m)^\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$", ic)
+    lines = [f".nodeset v({node})={value}" for node, value in found
+             if node.startswith(tuple(prefixes)) and not (skip and re.fullmatch(skip, node))]
+    if not lines:
+        raise SpiceError("the start-up wrote none of the circuit's node voltages")
+    return "\n".join(lines)

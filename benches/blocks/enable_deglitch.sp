@@ -9,7 +9,7 @@ ven en_src 0 pwl(0 0 10u {vdd}
 + 300u {vdd} 350u 0 400u {vdd})
 ren en_src en 1k
 vref vref 0 1.2
-xen vin 0 en vref nb enb pg enable
+xen vin 0 en vref vin nb enb run pg enable
 * stand-in bias
 xu nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 ib 0 nb 2u

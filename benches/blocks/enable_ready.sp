@@ -7,7 +7,7 @@ vpg pgb pg 0
 ven enx 0 pwl(0 0 50u 0 51u {vdd} 110u {vdd} 111u 0 120u 0 121u {vdd})
 ren enx en 1k
 vref vref 0 1.2
-xen vinb 0 en vref nb enb pgb enable
+xen vinb 0 en vref vinb nb enb run pgb enable
 * stand-in bias
 xu nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 ib 0 nb pwl(0 0 60u 0 80u 2u 150u 2u 170u 0)
@@ -25,7 +25,7 @@ xsko pg sk 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 set num_threads=1
 tran 10n 200u
 let vd = v(vin) - v(pg)
-let hgd = v(xen.hg) - v(vin)/2
+let hgd = v(run) - v(vin)/2
 let iblk = i(vmi) - i(vpg)
 * disabled
 meas tran t15 when v(vin)=1.5 rise=1

@@ -5,7 +5,7 @@ vmi vin vinb 0
 vpg pgb pg 0
 ren vin en 1k
 vref vref 0 1.2
-xen vinb 0 en vref nb enb pgb enable
+xen vinb 0 en vref vinb nb enb run pgb enable
 * stand-in bias
 xu nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * a slow ramp, not a DC sweep, which jumps between the hysteresis states
@@ -22,7 +22,7 @@ xsko pg sk 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 .control
 set num_threads=1
 tran 5u 60.1m
-let hgd = v(xen.hg) - v(vin)/2
+let hgd = v(run) - v(vin)/2
 let iblk = i(vmi) - i(vpg)
 meas tran iu_up find i(vib) when hgd=0 rise=1 from=100u
 meas tran nb_up find v(nb) when hgd=0 rise=1 from=100u

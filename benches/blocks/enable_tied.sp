@@ -5,7 +5,7 @@ vmi vin vinb 0
 vpg pgb pg 0
 ren vin en 1k
 vref vref 0 1.2
-xen vinb 0 en vref nb enb pgb enable
+xen vinb 0 en vref vinb nb enb run pgb enable
 * stand-in bias
 xu nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 ib 0 nb pwl(0 0 5u 0 6u 2u)
@@ -22,7 +22,7 @@ xsko pg sk 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 set num_threads=1
 tran 2n 12u
 let vd = v(vin) - v(pg)
-let hgd = v(xen.hg) - v(vin)/2
+let hgd = v(run) - v(vin)/2
 * PG during the ramp
 meas tran vd_at_0v8 find vd when v(vin)=0.8 rise=1
 meas tran vd_at_1v2 find vd when v(vin)=1.2 rise=1
@@ -33,7 +33,7 @@ meas tran t15 when v(vin)=1.5 rise=1
 meas tran vd_max_15 max vd from=t15 to=5u
 meas tran vd_4u9 find vd at=4.9u
 * hold gate and ENB during the ramp
-meas tran hg_max max v(xen.hg) from=0 to=5u
+meas tran hg_max max v(run) from=0 to=5u
 meas tran enb_4u9 find v(enb) at=4.9u
 * ready
 meas tran t_hg_up when hgd=0 rise=1

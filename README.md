@@ -3,28 +3,48 @@
 A capless low-dropout regulator IP on SKY130 (sky130A, all devices g5v0d10v5). It turns a 2.3 to
 3.6 V battery rail into the 1.8 V, 0.1 to 10 mA supply of a microcontroller core, whose own
 400 pF of on-chip decoupling is its only load capacitance, and it is judged first on untrimmed
-output accuracy under mismatch. Inputs are VIN, VSS, EN (a VIN-domain level, active high) and a
-1.2 V reference at VREF, fed through 10 kOhm; the output is VOUT. The temperature range is -40
-to 85 C. The datasheet, with pins, results by corner, curves, the model and the layout, is
-[doc/datasheet.md](doc/datasheet.md).
+output accuracy under mismatch. The reference is either a 1.2 V source at the VREF pin, fed
+through 10 kOhm, or the IP's own bandgap with a five-bit trim, as the REFSEL pin selects. The
+temperature range is -40 to 85 C. The datasheet, with pins, results by corner, curves, the model
+and the layout, is [doc/datasheet.md](doc/datasheet.md).
+
+| Pin | Direction | Function |
+|---|---|---|
+| VIN, VSS | supply | battery rail, 2.3 to 3.6 V, and ground |
+| EN | input | enable, a VIN-domain level, active high, deglitched |
+| VREF | input | external 1.2 V reference, fed through 10 kOhm |
+| REFSEL | input | VIN-domain level: high selects VREF and turns the bandgap off, low selects the bandgap; held from the wake-up on |
+| T0 to T4 | input | trim code, two's complement (T4 the sign), VIN-domain static levels; all low is the untrimmed nominal |
+| VOUT | output | 1.8 V to the core and its 400 pF |
 
 ```
  VIN ─┬────────────────┬──────────────┬───────────────────┐
       │                │              │                   │ source
  EN ─►[ enable ]──ENB─►[ bias ]──NB──►[ ea ]─────PG──────►[ pass ]──┬──► VOUT
-      │  ▲ NB, VREF    │ beta mult.   ▲FB  ▲REF    │       (PMOS CS) │    ├─ 400 pF (core)
-      │  └ holds PG at VIN until EN, bias, VIN ok ─┤                 │    └─ 0.1..10 mA
+      │  ▲ REFU, REFOK │ beta mult.   ▲FB  ▲REF    │       (PMOS CS) │    ├─ 400 pF (core)
+      │  └ holds PG at VIN until EN, bias, reference and VIN are good  │    └─ 0.1..10 mA
       │                │              │    │       └─[ cc: Rz + Cc ]─┤
-      │                │              │    └─ VREF 1.2 V (via 10 kΩ) │
+      │                │              │    └─ REF from the ref block │
       │                │              └────────[ divider ]◄──────────┘
  VSS ─┴────────────────┴──────────────────────────┘
+```
+
+```
+ T0..T4 ──►[ bandgap ]──VBG, RDYR──►[ ref ]──REF──► ea
+              ▲ BGENB                │  ▲ ▲
+              └──────────────────────┘  │ └─ RUN from enable (the hold's release)
+                 REFSEL, VREF ──────────┘    REFU, REFOK ──► enable
 ```
 
 The loop runs from VOUT through the divider (FB = 2/3 VOUT) to the ea (NMOS pair, PMOS mirror,
 NMOS tail), whose output PG drives the PMOS pass device. Miller compensation (a MIM Cc in series
 with a poly nulling resistor Rz) runs from PG to VOUT. The bias is a constant-gm beta multiplier
-with a start-up gated by ENB. The enable block holds PG at VIN until EN is high, the bias is up
-and VIN is good. Each block is one hand-written SPICE file in `spice/`; the ea and the divider
+with a start-up gated by ENB. The enable block holds PG at VIN until EN is high, the bias is up,
+the selected reference is ready and VIN is good, and its release (RUN) starts the soft start:
+REF ramps from zero to the selected reference at a current set by the reference over a poly
+resistor, and then settles through an RC filter of 3.7 MOhm and 51 pF. The bandgap is a Brokaw
+cell on the kit's NPN (1 : 8), whose output is scaled by a tap of an equal-unit divider that the
+trim code selects at a gate, so the trim ratio is flat in temperature. Each block is one hand-written SPICE file in `spice/`; the ea and the divider
 are drawn by `layout/core.py` and every regulator bench simulates their extracted layouts.
 
 The IP has no logic: its latch and gates are a few transistors inside the enable block, judged

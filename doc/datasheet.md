@@ -20,7 +20,13 @@ good.
 | VSS | ground | |
 | EN | input | enable, a VIN-domain level, active high, deglitched |
 | VREF | input | 1.2 V reference, fed through 10 kOhm |
+| REFSEL | input | reference select, a VIN-domain level: high selects VREF and turns the bandgap off, low selects the bandgap |
+| T0 to T4 | input | trim code, two's complement with T4 the sign bit, VIN-domain static levels; all low is the untrimmed nominal |
 | VOUT | output | 1.8 V to the core and its 400 pF |
+
+REFSEL is held from the wake-up on (the moment the pass device's hold lets go), so a change
+while the regulator is enabled takes effect at the next enable. The trim pins are static: a
+code change while enabled steps VOUT by up to 16 steps of about 5 mV at once.
 
 ## Operating conditions
 
@@ -30,7 +36,8 @@ good.
 | Temperature | -40 | 27 | 85 | C |
 | Load current | 0.1 | | 10 | mA |
 | Load capacitance (on-chip, no external capacitor) | 360 | 400 | 440 | pF |
-| VREF (source resistance 10 kOhm) | | 1.2 | | V |
+| VREF (source resistance 10 kOhm), REFSEL high | | 1.2 | | V |
+| Trim code, REFSEL low | -16 | 0 | +15 | |
 | EN low, falling trip | 0.28 VIN | | 0.34 VIN | |
 | EN high, rising trip | 0.62 VIN | | 0.67 VIN | |
 | VIN ramp with EN tied to VIN | 1 us | | 10 ms | to full VIN |
@@ -42,8 +49,10 @@ logic; every figure below is taken with it or more.
 
 | Block | File | Contents |
 |---|---|---|
-| azocorereg | `spice/azocorereg.spice` | the top, instances and the estimated FB and PG wire loads |
-| enable | `spice/enable.spice` | EN deglitch (1 MOhm, 1 pF, Schmitt trigger), bias-ready detector, VIN-good latch against VREF, PMOS hold of PG |
+| azocorereg | `spice/azocorereg.spice` | the top, instances and the estimated wire loads of FB, PG, REF, REFU and VBG |
+| enable | `spice/enable.spice` | EN deglitch (1 MOhm, 1 pF, Schmitt trigger), bias-ready detector, VIN-good latch against REFU, set only with REFOK, PMOS hold of PG, whose release is RUN |
+| bandgap | `spice/bandgap.spice` | Brokaw cell on the kit's NPN, 1 + 8 units, PMOS collector mirror, re-arming start-up, ready output RDYR, 366-unit trim divider and a 62-switch PMOS tap tree (the tree written by `tools/bandgap_trim.py`) |
+| ref | `spice/ref.spice` | REFSEL latch, switch selector (REFU), soft start (a follower slewed at REFU/1.8 MOhm into the filter MIM), hand-over and a 3.7 MOhm, 51 pF filter to REF |
 | bias | `spice/bias.spice` | beta multiplier (K = 4, res_high_po R, weak inversion) with start-up and disable |
 | ea | `spice/ea.spice` | pair 4 + 4 units of 35 x 3.5 um, mirror 4 + 4 of 12 x 5 um, tail 6 units (drawn) |
 | pass | `spice/pass.spice` | PMOS, 60 fingers of 50 x 0.5 um |

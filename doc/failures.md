@@ -235,3 +235,126 @@ ss_cold, stability at every corner and dropout.
   ground through whatever conducts, a state no real supply reaches.
 - Fix: the load is 18 kOhm (0.1 mA at 1.8 V), and iq is the VIN current less V(VOUT)/18 kOhm.
   The first operating point now puts VOUT at 0 V, and iq is unchanged at 21.8 uA (tt).
+
+## F18. The reference selector latched the bandgap with REFSEL tied to VIN
+
+- Seen: `signoff sim signoff/azocorereg.toml iq --corner tt`, EN tied to VIN on a 20 us ramp,
+  REFSEL tied to VIN: the VIN current was 25.58 uA against 21.79 uA on the enable bench, and a
+  run with the select latch's nodes saved read SEL at 0 V and VBG at 1.1998 V. VOUT read 1.8008 V
+  and hid it, because VBG is that close to 1.2 V at tt.
+- Cause: the latch was transparent while ENB was high. With EN tied to VIN, ENB falls early in
+  the VIN ramp, before REFSEL or the latch has a valid logic level, so the latch held whatever it
+  powered up in.
+- Fix: the latch is transparent while RUN is low and holds from RUN's rise, when VIN is good
+  and the bias is up. The row bandgap_off (VBG with REFSEL tied to VIN, at most 50 mV) and the
+  rows select_psrr and select_psrr_bandgap now judge the selector's state.
+
+## F19. An operating point left the select latch on the VREF side
+
+- Seen: `signoff sim signoff/azocorereg.toml psrr --corner tt` with refsel = 0 read the same
+  figures as with refsel = 1 (VOUT 1.8002 V, 39.559 dB), and the model's block run of the
+  reference path with the bandgap selected read SEL at VIN and VBG at 0 V, despite nodesets on
+  the latch's nodes.
+- Cause: a DC solution can hold every latch in either state. The regulator's and the block
+  run's operating points went through gmin stepping, which drops plain nodesets, and landed with
+  SEL high.
+- Fix: the psrr deck sets the running state by nodesets on the latch nodes (benches/running.inc),
+  and prints the selector's state beside its figures. The model and the trim bench run a start-up
+  transient first and take every node of its end state as a nodeset (`spicerun.nodesets`), and
+  fail when the selector or the soft start reads the wrong state.
+
+## F20. The soft start's first cuts kicked REF and REFU
+
+These were met while the ref block was sized, on `benches/blocks/ref_ramp.sp` at the four
+corners with VBG stood in through 200 kOhm.
+- A comparator that stopped a current ramp on the filter MIM, then a switch across the filter
+  resistor: the residual settled through VBG's 200 kOhm with a 10 us time constant. Replaced by
+  a follower that slews REF at a current set by the reference over Rss.
+- A plain five-transistor follower moved its offset by 1.5 mV per volt of VIN. Cascodes with
+  their own bias fixed it.
+- The follower turned off while still on REF kicked it by 0.9 mV, and the switch across the
+  filter resistor, with its well at REFU, dipped REFU by 3.6 mV. Separate drive and sense
+  switches now open before the follower turns off, and there is no switch across the resistor:
+  the resistor is out of REF's path until the hand-over.
+- The follower left running after the hand-over drove RAMP to the rail and forward-biased the
+  drive switch's well (REFU up 0.6 V, REF up 1.6 mV). RAMP and SENSE are clamped, and the
+  follower turns off right after the switches open.
+- The converter and follower started at RUN kicked REFU by +93 and -160 mV through 200 kOhm.
+  They now start at enable, with one tail unit on while waiting for RUN.
+- Trapezoidal integration at 100 ns steps showed a false trip, so the ref block benches use
+  gear at 20 ns.
+
+## F21. Forty-three separate operating points made the trim bench too slow
+
+- Seen: the first trim engine, one ngspice run a seed with an `op` at each code and check,
+  took 26 s a seed at tt; each op needed 300 to 15,000 iterations in gmin stepping.
+- Cause: every op started from the devices' default voltages. In the kit's HSPICE mode a DC
+  sweep also starts each point afresh.
+- Fix: a start-up transient first, whose end state is every op's nodeset, an idle XSPICE
+  inverter so that each DC sweep point starts from the last, and itl2 = 50 in that run.
+
+## F22. Trapezoidal integration flipped the select latch at the hand-over
+
+- Seen: `signoff sim signoff/azocorereg.toml trim --corner tt`, 2 of 40 seeds: with REFSEL low
+  and the regulator running, SEL jumped from 0 to 1.24 V and REFU fell from 1.198 V to 0.29 V
+  within one 20 ns step at the soft start's hand-over edge, and the latch then held the VREF side.
+- Cause: numerical. The same start-up with `method=gear` kept SEL at 0 V and REFU above 1.197 V.
+  Trapezoidal integration rings at the hand-over's sharp edges, as the ref block's own benches
+  had already shown with a false trip at 100 ns steps.
+- Fix: every sign-off run uses gear (`[spice] options` in signoff/azocorereg.toml).
+
+## F23. The bandgap's first cuts
+
+These were met while the bandgap was sized, on `benches/blocks/bandgap_*.sp` at the four
+corners.
+- The bases on a tap of the trim divider: base current through the upper taps made those steps
+  3 to 7 % larger (0.302 % at ff). A separate base divider gave drift that followed the NPN's
+  beta, 0.56 % at fs_hot. The bases now sit on VB, which a 6 MOhm resistor (R3) lifts to 1.26 V
+  at zero TC, so every tap lies below VB.
+- A Miller capacitor alone gave 27 to 32 dB from VIN to VBG, because C2 must follow VIN with
+  about 1 uS of gain to drive it. A capacitor from VIN to Q2's emitter cost 10 deg of margin. The
+  fix is a MIM on the mirror node, which draws the ripple current through the mirror, and a
+  larger Miller capacitor.
+- A strong pull on C2, or injection into VB while the mirror was off, overshot VB to about
+  2.2 V. The bipolars saturated and the core fell to zero current with the start-up flag set.
+  The kick now pulls the mirror node first and C2 only once the mirror conducts.
+- Nodes charged by copies of the core current rose during a fast VIN ramp from nA of
+  displacement current and read the core as alive or ready. Thresholds now come from the kick's
+  own reference, with a fast-ramp detector that holds them.
+- A 200 um^2 mirror gave 3 sigma VBG of 2.57 % over 40 seeds, against 2.5 %. VBG moves 8.3 mV
+  per mV of mirror offset, because the offset enters both dVBE and the emitter-current sum. The
+  mirror is now 392 um^2 a side (1.88 %).
+
+## F24. The bandgap stayed dead after an overdriven kick, and under mismatch
+
+- Seen: `signoff sim signoff/azocorereg.toml bandgap --corner fs_hot` (VIN 1 us ramp to 2.3 V,
+  85 C): RDYR never rose, VB at 2 mV. The kick had overdriven the core during the ramp (VB to
+  1.53 V), the start-up flag Y was set, and the core collapsed over 10 us with Y still set. Later,
+  on the trim bench at tt, seed 31 started with the core dead and the kick running.
+- Cause: Y was a one-shot held by its capacitor, so nothing re-armed the kick once the core
+  stopped. In the second case the detector A, which lets the kick pull C2, compared half the
+  mirror current against an eighth of the kick reference, while the kick itself put exactly an
+  eighth through that copy, so the sample's mismatch held A low.
+- Fix: a standing sink of about 80 nA on Y from its own reference (about 0.2 uA from VIN), which
+  a running core's copy outdrives, so Y falls and the kick runs again whenever the core stops;
+  A's sink is a sixteenth of the reference. RDYR's delay capacitor went from 16 to 12 um square,
+  because VBG need only be settled by the soft start's end, so the ready time on a 1 us ramp is
+  at most 19.2 us (fs_hot). The supply current rose by 0.27 uA at tt.
+
+## F25. The trim bench's start-up and code sweep left the running state
+
+- Seen: `signoff sim signoff/azocorereg.toml trim` at the four corners. The start-up transient
+  drove 5 mA from an ideal sink from t = 0, so VOUT sat near -30 V until the regulator came up.
+  Later, with a resistive start-up, 11 of 120 runs failed in the dc sweep of the code (c4, c7,
+  -16) or in the walk of VIN to 2.3 V, with the select latch on the VREF side or VOUT at -27 V,
+  while a transient of the same seed at that code or VIN ran normally.
+- Cause: a sweep point that Newton missed restarted from scratch and found another DC solution:
+  SEL high with the bandgap off and REFOK high is self-consistent while RUN holds the latch, and
+  so is the regulator off with an ideal sink at VOUT. A bit path made continuous between codes
+  was tried and was worse (the trim inverters and the tap tree between states), and an op for
+  every code took 52 s a seed. Nodesets at code 0 on the trim inverters and the tap tree also
+  sent the op at code -16 to the VREF side.
+- Fix: the start-up has a 360 Ohm load; the code is swept, and a code whose point is not running
+  is solved again as an op from the start-up's nodesets, less the nodes that the code drives;
+  VIN walks in 25 mV steps. The VREF-side state is kept in the circuit on purpose, because it is
+  what a REFSEL change while enabled must leave until the next enable.
