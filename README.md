@@ -54,40 +54,49 @@ logic fault therefore do not apply, and none is built.
 ## Results
 
 Every binding row of the specification is met at tt, ss_cold, ff_hot and the project's fourth
-corner fs_hot, with the ea and divider extracted (`make signoff`). The datasheet gives every
-figure with its run. In brief:
+corner fs_hot, with REFSEL tied to VIN (the bench's 1.2 V through 10 kOhm) and the ea and
+divider extracted (`make signoff`). The datasheet gives every figure with its run. In brief:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| output_error, 40 seeds | ±24 mV | -4.03 to +4.40 mV | tt |
-| output_window | 30 mV | 1.51 mV | ff_hot, 2.3 V |
-| dropout at 10 mA | 250 mV | 69.0 mV | ss_cold |
-| phase_margin | 45 deg | 50.5 deg (48.6 at 440 pF) | ff_hot, 0.1 mA |
-| undershoot | 250 mV | 9.8 mV | fs_hot |
-| psrr at 10 kHz | 35 dB | 37.2 dB | fs_hot |
-| quiescent | 60 uA | 21.8 uA | tt |
-| offset (stretch), 40 seeds | ±3 mV | -2.15 to +2.58 mV | tt |
-| noise (stretch, model) | 100 uV | 24.8 uV | fs_hot |
-| model_agreement | ±20 % | -0.06 % | fs_hot |
+| output_error, 40 seeds | ±24 mV | -3.61 to +4.10 mV | tt |
+| output_window | 30 mV | 1.45 mV | ff_hot, 2.3 V |
+| dropout at 10 mA | 250 mV | 69.1 mV | ss_cold |
+| phase_margin | 45 deg | 51.7 deg (49.7 at 440 pF) | ff_hot, 0.1 mA |
+| undershoot | 250 mV | 9.9 mV | fs_hot |
+| psrr at 10 kHz | 35 dB | 37.0 dB | fs_hot |
+| quiescent | 60 uA | 22.0 uA | tt |
+| offset (stretch), 40 seeds | ±3 mV | -2.68 to +2.96 mV | tt |
+| noise (stretch, model) | 100 uV | 27.6 uV | fs_hot |
+| model_agreement | ±20 % | -0.51 % | ff_hot |
+
+With the bandgap selected (REFSEL low), the project's own rows hold at every corner: the trim
+bench's 40 seeds a corner trim VOUT to within 6.6 mV of 1.8 V at -40 and 85 C and at 2.3 and
+3.6 V (limit 18 mV), with codes from -5 to +6 and VOUT monotonic in the code; the untrimmed 3
+sigma is at most 38.5 mV; PSRR at 10 kHz is at least 36.9 dB, Iq at tt 25.9 uA (limit 30 uA),
+the soft start at most 19.4 us, and the model's output noise agrees with .noise within 0.6 %.
 
 One of the project's own rows is not met: a VIN dip to 1.7 V that returns in 10 us peaks at
-1985 mV (ff_hot) against 1900 mV. It stays in `signoff/pending` with three recorded attempts
-(`doc/failures.md`, F16). `signoff run` therefore ends SIGNOFF OPEN for azocorereg and SIGNOFF
-PASS for the ea and the divider.
+1980 mV (ff_hot) against 1900 mV. It stays in `signoff/pending` with three recorded attempts
+(`doc/failures.md`, F16), as does the power-down with its READY output, which is not built yet.
+`signoff run` therefore ends SIGNOFF OPEN for azocorereg and SIGNOFF PASS for the ea and the
+divider.
 
 ## Model
 
 `model/` (numpy and scipy) gives the output error and noise from block runs at each corner: the
 ea's input-referred noise (fitted as Sw + K/f^alpha, alpha free), its tail current, gm/ID sweeps
-of its units, the divider's and the reference resistor's thermal noise, and the loop gain at 5
-mA. It runs as the `model` bench of `signoff/azocorereg.toml`, which also runs the regulator's
-own .noise for row model_agreement. From `make signoff` (extracted ea and divider), at tt the
-model's output-error sigma is 1.38 mV against 1.40 mV from the 40-seed mismatch run of the
-transistors, and its offset sigma 0.82 mV against 0.79 mV; its |mean| + 3 sigma is 4.39 mV
-against the run's 4.40 mV. The planted minimum-area pair moves the model's figure to 58 to 65 mV
-(row model_output_error) as it moves the transistors' to 70 mV. The output noise agrees with
-.noise within 0.07 % at every corner, and its dominant decade by the 1/f tangent rule is 10 to
-100 kHz.
+of its units, the divider's thermal noise, the reference path's noise at REF with either
+reference, the bandgap's sensitivity to its collector mirror, and the loop gain at 5 mA. It
+runs as the `model` bench of `signoff/azocorereg.toml`, which also runs the regulator's own
+.noise with each reference for rows model_agreement and model_agreement_bandgap. From `make
+signoff` (extracted ea and divider), at tt the model's output-error sigma is 1.38 mV against
+1.29 mV from the 40-seed mismatch run of the transistors. With the bandgap, its untrimmed sigma
+is 10.2 to 11.2 mV over the corners against 11.1 to 11.5 mV from the trim bench's 40 seeds. The
+planted minimum-area pair moves the model's figure to 58 to 65 mV (row model_output_error) as it
+moves the transistors' to 70 mV (from the run before the reference was added). The output noise
+agrees with .noise within 0.6 % with either reference, and its dominant decade by the 1/f tangent
+rule is 10 to 100 kHz.
 
 ## Crossings
 

@@ -66,31 +66,37 @@ the regulator's benches.
 
 Every figure in this section is from `make signoff` on this tree (`signoff run
 signoff/azocorereg.toml`, run folders in build/signoff/azocorereg/spec/), with the ea and divider
-extracted (Magic, C only) and the other blocks schematic, unless a row says model. The corners
+extracted (Magic, C only) and the other blocks schematic, unless a row says model. REFSEL is tied
+to VIN and the trim pins to VSS, so the reference is the bench's 1.2 V through 10 kOhm. The corners
 are tt (3.0 V, 27 C), ss_cold (ss, 2.3 V, -40 C, high R and C), ff_hot (ff, 3.6 V, 85 C, low R and
 C) and fs_hot (fs, 2.3 V, 85 C, high R and C), where PSRR is least.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | fs_hot | Bench |
 |---|---|---|---|---|---|---|
-| Output error at 5 mA, mean ± 3 sigma, 40 seeds | ±24 mV | -4.03 to +4.40 mV | | | | mismatch |
-| Offset of the ea, mean ± 3 sigma, 40 seeds | ±3 mV | -2.15 to +2.58 mV | | | | mismatch |
-| Worst \|VOUT - 1.8 V\|, 0.1 to 10 mA, VIN 2.3 to 3.6 V | 30 mV | 1.07 mV | 0.73 mV | 1.51 mV | 1.43 mV | window |
-| Dropout at 10 mA | 250 mV | | 69.0 mV | | | dropout |
-| Phase margin at 0.1 / 1 / 10 mA | 45 deg | 62.2 / 109.6 / 125.3 | 75.2 / 118.3 / 127.9 | 50.5 / 99.8 / 120.0 | 68.2 / 115.4 / 127.9 | stability |
-| Phase margin at 0.1 mA, 360 / 440 pF | 45 deg | 64.7 / 60.0 | 77.8 / 72.9 | 52.7 / 48.6 | 70.8 / 65.9 | stability |
+| Output error at 5 mA, mean ± 3 sigma, 40 seeds | ±24 mV | -3.61 to +4.10 mV | | | | mismatch |
+| Offset of the ea, mean ± 3 sigma, 40 seeds | ±3 mV | -2.68 to +2.96 mV | | | | mismatch |
+| Worst \|VOUT - 1.8 V\|, 0.1 to 10 mA, VIN 2.3 to 3.6 V | 30 mV | 1.05 mV | 0.70 mV | 1.45 mV | 1.39 mV | window |
+| Dropout at 10 mA | 250 mV | | 69.1 mV | | | dropout |
+| Phase margin at 0.1 / 1 / 10 mA | 45 deg | 63.4 / 111.4 / 126.9 | 76.3 / 119.9 / 129.2 | 51.7 / 101.8 / 121.8 | 69.1 / 117.0 / 129.1 | stability |
+| Phase margin at 0.1 mA, 360 / 440 pF | 45 deg | 65.9 / 61.1 | 78.9 / 73.9 | 54.0 / 49.7 | 71.7 / 66.8 | stability |
 | Unity-gain frequency at 0.1 / 10 mA | | 784 kHz / 1.63 MHz | 789 kHz / 1.29 MHz | 801 kHz / 1.85 MHz | 635 kHz / 1.18 MHz | stability |
 | Least gain margin | | 9.8 dB | 10.1 dB | 10.4 dB | 10.8 dB | stability |
-| PSRR at 1 k / 10 k / 100 kHz, 5 mA | 35 dB at 10 kHz | 59.8 / 39.8 / 20.0 dB | 57.8 / 37.9 / 18.1 dB | 61.8 / 41.8 / 21.9 dB | 57.2 / 37.2 / 17.4 dB | psrr |
-| Undershoot, 0.5 to 5 mA in 10 us | 250 mV | 7.2 mV | 6.9 mV | 7.1 mV | 9.8 mV | load_step |
-| Quiescent current at 0.1 mA | 60 uA | 21.8 uA | 16.5 uA | 28.1 uA | 20.8 uA | iq |
-| VOUT - 1.8 V at 5 mA after EN | ±30 mV | +0.27 mV | +0.06 mV | +0.51 mV | +0.35 mV | enable |
-| Start-up, EN to VOUT within ±30 mV | 200 us | 6.5 us | 11.0 us | 4.4 us | 8.6 us | enable |
-| VIN current with EN low | 1 uA | 0.8 nA | 1.1 nA | 2.7 nA | 3.0 nA | enable |
-| Output noise, 10 Hz to 100 kHz (model) | 100 uV | 21.4 uV | 19.4 uV | 22.5 uV | 24.8 uV | model |
-| Model against the regulator's .noise | ±20 % | -0.04 % | -0.06 % | -0.02 % | -0.06 % | model |
+| PSRR at 10 kHz, 5 mA | 35 dB | 39.6 dB | 37.7 dB | 41.3 dB | 37.0 dB | psrr |
+| Undershoot, 0.5 to 5 mA in 10 us | 250 mV | 7.2 mV | 7.0 mV | 7.2 mV | 9.9 mV | load_step |
+| Quiescent current at 0.1 mA | 60 uA | 22.0 uA | | | | iq |
+| VOUT - 1.8 V at 5 mA after EN | ±30 mV | +0.26 mV | +0.04 mV | +0.42 mV | +0.34 mV | enable |
+| Start-up, EN to VOUT within ±30 mV | 200 us | 18.0 us | 24.6 us | 14.1 us | 24.1 us | enable |
+| VIN current with EN low | 1 uA | 1.0 to 7.7 nA over the corners | | | | enable |
+| Output noise, 10 Hz to 100 kHz (model) | 100 uV | 24.4 uV | 21.6 uV | 26.4 uV | 27.6 uV | model |
+| Model against the regulator's .noise | ±20 % | -0.43 % | -0.36 % | -0.51 % | -0.38 % | model |
 
-The limits of quiescent current and dropout apply at tt and ss_cold alone; the other corners'
-figures are printed by the same benches. Each loop crosses unity gain once at every corner, load
+The limits of quiescent current and dropout apply at tt and ss_cold alone. PSRR at 10 kHz is
+about 0.2 dB lower at every corner than with VREF on the ea's gate (37.2 dB at fs_hot before):
+REF is now the filter's node, whose impedance at 10 kHz is some 300 kOhm instead of the pin's
+10 kOhm, so ripple coupled through the input pair's gate capacitance moves it slightly. Start-up
+now includes the soft start (12 to 19 us). The VIN current with EN low is leakage; 1.0 to 7.7 nA
+is from the enable bench after the bandgap's re-arm reference was cut by ENB (the whole run put
+177 nA at tt before that). Each loop crosses unity gain once at every corner, load
 and load capacitance, and the sensitivity peak is at most 4.8 dB. The gain margins are the least
 over the three loads and the three load capacitances.
 
@@ -103,6 +109,83 @@ over the three loads and the three load capacitances.
 The curves are made by `make plots` (`tools/plots.py`), each from its sign-off bench at tt with
 the ea and divider extracted, and are committed with their generator.
 
+## On-chip reference
+
+With REFSEL low the regulator takes its reference from its own bandgap. The bandgap is a Brokaw
+cell on the kit's NPN (`sky130_fd_pr__npn_05v5_W1p00L1p00`, one unit against eight), with a PMOS
+collector mirror of 392 um^2 a side and a PMOS output stage that drives the bases at VB. A
+6 MOhm resistor from VB to the common emitter lifts VB to 1.26 V at zero TC, and a divider of
+366 equal poly units from VB to VSS carries no other current, so its taps are exact fractions of
+VB. The trim code picks one of 32 taps, four units apart, through a binary tree of PMOS
+switches that ends at a gate, so the trim scales the whole output by a ratio flat in
+temperature and no switch carries DC current. Code 0 is VBG = 1.2 V; a step is 0.287 % and the
+range is -4.6 to +4.3 %. The bandgap's start-up kicks the mirror first and C2 only once the
+mirror conducts, and re-arms whenever the core stops. RDYR rises about 6 us after the core has
+settled with headroom.
+
+The ref block selects REFU from VREF or VBG through switches whose PMOS wells follow REFU. The
+selection is latched from the wake-up on. When the hold lets go (RUN), a follower slews REF from
+zero at a current of eight times REFU over 1.8 MOhm into the filter's 51 pF, so the ramp time is
+set by a poly resistor and a MIM, not by the bias. A comparator stops the ramp about 15 mV short
+of REFU, the follower closes the last millivolts, and the hand-over then connects REFU to REF
+through the 3.7 MOhm filter resistor and turns the follower off. In the settled state only
+switches and passives lie between the selected reference and REF. The VIN-good comparators read
+REFU, and the VIN-good latch sets only once the bias is up and REFOK (REFSEL or RDYR) is high.
+
+The figures are from the same `make signoff` run, schematic for the bandgap and the ref block,
+with the ea and divider extracted; rows with 40 seeds come from the trim bench, one ngspice run
+a seed and corner.
+
+| Parameter | Limit | tt | ss_cold | ff_hot | fs_hot | Bench |
+|---|---|---|---|---|---|---|
+| VBG, code 0 | 1178 to 1222 mV | 1200.2 mV | 1201.2 mV | 1195.2 mV | 1200.3 mV | bandgap |
+| RDYR after VIN reaches 2.0 V, 1 us ramp | 20 us | 7.0 us | 11.9 us | 5.0 us | 13.5 us | bandgap |
+| Bandgap supply current | 6 uA | 4.07 uA | 3.12 uA | 5.20 uA | 3.79 uA | bandgap |
+| Soft start, RUN to REF within 1 % (VREF / bandgap) | 25 us | 14.7 / 14.2 us | 17.5 / 18.8 us | 11.9 / 11.7 us | 19.4 / 19.4 us | enable |
+| Largest REF move after the soft start (VREF / bandgap) | 0.5 mV | 0.06 / 0.03 mV | 0.07 / 0.03 mV | 0.17 / 0.12 mV | 0.02 / 0.04 mV | enable |
+| VOUT - 1.8 V after EN, bandgap, untrimmed | ±30 mV | +0.53 mV | +1.79 mV | -6.76 mV | +0.78 mV | enable |
+| Start-up from EN, bandgap | 200 us | 28.2 us | 51.2 us | 19.6 us | 39.9 us | enable |
+| PSRR at 10 kHz, bandgap | 35 dB | 39.4 dB | 37.6 dB | 41.1 dB | 36.9 dB | psrr |
+| Quiescent current at 0.1 mA, bandgap | 30 uA | 25.9 uA | | | | iq |
+| Trimmed \|VOUT - 1.8 V\|, -40 and 85 C, 2.3 and 3.6 V, 40 seeds | 18 mV | 6.10 mV | 6.60 mV | 6.49 mV | 5.85 mV | trim |
+| Untrimmed VOUT - 1.8 V, mean ± 3 sigma, 40 seeds (printed) | ±45 mV | -35.1 to +33.3 mV | -31.7 to +37.6 mV | -38.5 to +29.1 mV | -33.1 to +36.8 mV | trim |
+| Chosen codes, 40 seeds | -15 to +14 | -4 to +5 | -5 to +4 | -3 to +6 | -5 to +5 | trim |
+| Least VOUT step between codes, 40 seeds | > 0 | 4.91 mV | 4.92 mV | 4.89 mV | 4.91 mV | trim |
+| Noise at REF, 10 Hz to 100 kHz (model's block run) | 30 uV | 20.8 uV | 17.3 uV | 24.9 uV | 20.8 uV | model |
+| Output noise, bandgap (model) | | 37.4 uV | 31.9 uV | 43.0 uV | 39.3 uV | model |
+| Model against .noise, bandgap | ±20 % | -0.52 % | -0.37 % | -0.59 % | -0.47 % | model |
+
+The search finds the code nearest 1.8 V at 27 C, 3.0 V and 5 mA, and the error is then the
+largest over that point, -40 and 85 C at 3.0 V, and 2.3 and 3.6 V at 27 C. It is at most 6.6 mV
+at any corner, within half a step, the bandgap's drift of at most 0.21 % over temperature
+(bandgap_temp block bench) and the line. The bandgap alone spreads 7.54 mV sigma at VBG over 40
+seeds at tt (`benches/blocks/bandgap_mc.sp`), nearly all of it the collector mirror's offset,
+which moves VBG by 8.3 mV per mV.
+
+![trimmed VOUT against temperature, 40 seeds each at its own code, tt](plots/trim.png)
+
+The model adds the reference as its own terms. Its noise S_ref is a block run of the reference
+path (bias, bandgap at code 0 and the ref block settled, into the ea's REF gates) with either
+reference selected. Its spread is
+
+    sigma(VBG) = |dVBG/dI_C2| gm2 A_p sqrt(1/(W1 L1) + 1/(W2 L2))
+
+with dVBG/dI_C2 from a current injected into the bandgap's C2 at its settled point, gm2 from a
+gate sweep of the mirror unit at its measured VSG, and the mirror's sizes read from
+`spice/bandgap.spice`. The untrimmed output sigma with the bandgap is then the ea's and
+divider's together with VOUT/VBG times sigma(VBG).
+
+| Model figure, bandgap selected | tt | ss_cold | ff_hot | fs_hot |
+|---|---|---|---|---|
+| sigma(VBG) | 7.01 mV | 6.73 mV | 7.05 mV | 7.43 mV |
+| Untrimmed output sigma, model | 10.6 mV | 10.2 mV | 10.7 mV | 11.2 mV |
+| Untrimmed output sigma, transistors, 40 seeds | 11.3 mV | 11.4 mV | 11.1 mV | 11.5 mV |
+
+The select latch has a DC solution on the VREF side while REFSEL is low, because that is the
+state a REFSEL change while enabled must keep until the next enable. Benches that start from an
+operating point therefore take the running state from nodesets (`benches/running.inc`) or from a
+start-up transient, and print the selector's state beside their figures.
+
 ## Start-up and modes
 
 With EN tied to VIN or driven on its own, the enable block keeps the pass device off until EN
@@ -113,17 +196,29 @@ the least margin over its row's cases.
 
 | Case | Limit | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|---|
-| VOUT peak, VIN ramps of 1 us to 10 ms with EN tied to VIN, 0.1 mA | 1900 mV | 1833 mV | 1824 mV | 1869 mV | 1807 mV |
-| Ready after VIN reaches 2.3 V on those ramps | 200 us | 5.8 us | 10.4 us | 3.9 us | 7.7 us |
-| VOUT peak, EN lows of 50 ns, 200 ns and 5 us and EN toggling, 5 mA | 1900 mV | 1824 mV | 1800 mV | 1823 mV | 1800 mV |
+| VOUT peak, VIN ramps of 1 us to 10 ms with EN tied to VIN, 0.1 mA | 1900 mV | 1806 mV | 1802 mV | 1811 mV | 1803 mV |
+| Ready after VIN reaches 2.3 V on those ramps | 200 us | 17.0 us | 22.8 us (none at 10 ms) | 13.5 us | 22.9 us |
+| VOUT peak, EN lows of 50 ns, 200 ns and 5 us and EN toggling, 5 mA | 1900 mV | 1802 mV | 1802 mV | 1803 mV | 1802 mV |
 | VOUT move for 50 and 200 ns EN lows | ±30 mV | < 1 nV | < 1 nV | 29 nV | < 1 nV |
-| VOUT peak, VIN dip to 1.4 V and back | 1900 mV | 1833 mV | 1820 mV | 1842 mV | 1801 mV |
-| VOUT peak, VIN dip to 1.7 V and back in 10 us | 1900 mV | **1952 mV** | 1897 mV | **1985 mV** | **1931 mV** |
+| VOUT peak, VIN dip to 1.4 V and back | 1900 mV | 1802 mV | 1801 mV | 1802 mV | 1802 mV |
+| VOUT peak, VIN dip to 1.7 V and back in 10 us | 1900 mV | **1948 mV** | 1895 mV | **1980 mV** | **1930 mV** |
+
+On the 10 ms ramp at ss_cold the soft start is skipped: RUN rises near VIN = 2.10 V with the
+end-of-ramp latch already set, because the comparator does not yet work there at -40 C, so REF
+settles through the filter and VOUT is still 32 mV low when the run ends. The two rows stand in
+`signoff/pending` (`doc/failures.md`, F26).
 
 A dip that stops above the take-back (1.7 V) leaves the loop in dropout with PG at its floor.
 When VIN comes back in 10 us, PG climbs through Cc on the ea's tail current alone and VOUT
 overshoots past 1.9 V at three corners. The row is listed as unmet; a supply that can dip to
 between 1.66 and 1.8 V and return within tens of microseconds will see this overshoot.
+
+The soft start sets the last part of the start-up only. While REF is below the input pair's
+common-mode floor, about 0.9 V, the ea has no gain and the pass device stays off. Once REF
+passes it, VOUT rises to about 1.6 V within 2 us (enable bench, tt) and then follows the ramp to
+1.8 V without overshoot (peak 1802 mV). REF reads 0.8 V at time zero in the curve because the
+first operating point, with VIN at 0 V, leaves the filter node floating; it is discharged as VIN
+rises, long before RUN.
 
 ![start-up from EN, tt](plots/startup_en.png)
 
@@ -179,8 +274,10 @@ tail current measured in the ea's VSS lead. No device probe is used.
     VOUT       = (VREF + vos) / beta,   beta = Rbot / (Rtop + Rbot)
     S_out(f)   = |T / (1 + T)|^2 / |beta|^2 (S_ea + S_ref + S_div)
 
-S_ea is the ea's input-referred density, fitted as Sw + K/f^alpha with alpha free; S_ref is
-the 10 kOhm reference resistor's and S_div the divider's thermal noise at FB; T is the loop gain
+S_ea is the ea's input-referred density, fitted as Sw + K/f^alpha with alpha free; S_ref is the
+noise at REF of the reference path in its settled state (VREF's 10 kOhm, the selector and the
+3.7 MOhm, 51 pF filter here, the bandgap in the section on the reference), and S_div the
+divider's thermal noise at FB; T is the loop gain
 at 5 mA and 400 pF. The band integral treats each interval of the spectrum as a power law, and
 a test holds it to the single pole's noise bandwidth of pi/2 f0 (lecture notes "Noise Analysis
 and Modeling", section "Noise Bandwidth"). The Monte Carlo draws every unit of the pair, the
@@ -195,19 +292,20 @@ mirror and the divider 20000 times with a fixed seed.
 | \|mean\| + 3 sigma (row model_output_error, 24 mV) | 4.39 mV | 4.17 mV | 4.60 mV | 4.65 mV |
 | Yield within ±24 mV | 100 % | 100 % | 100 % | 100 % |
 | ea white density, 1/f corner, alpha (kit EF 0.89) | 21 nV/rtHz, 10 kHz, 0.890 | 19 nV/rtHz, 10 kHz, 0.890 | 22 nV/rtHz, 11 kHz, 0.890 | 25 nV/rtHz, 8 kHz, 0.890 |
-| Output noise from the ea / VREF's 10 kOhm / divider | 13.1 / 6.1 / 15.7 uV | 11.8 / 5.3 / 14.5 uV | 14.0 / 6.7 / 16.2 uV | 15.1 / 6.6 / 18.6 uV |
-| Output noise, model / regulator's .noise | 21.38 / 21.39 uV | 19.40 / 19.41 uV | 22.46 / 22.46 uV | 24.83 / 24.85 uV |
+| Output noise from the ea / the reference path / divider | 13.1 / 13.2 / 15.7 uV | 11.8 / 10.9 / 14.5 uV | 14.0 / 15.4 / 16.2 uV | 15.1 / 13.7 / 18.6 uV |
+| Output noise, model / regulator's .noise | 24.40 / 24.51 uV | 21.57 / 21.65 uV | 26.37 / 26.51 uV | 27.56 / 27.66 uV |
 
 At tt the model's output-error sigma is 1.38 mV against 1.40 mV from the 40-seed mismatch run
 of the transistors, and its offset sigma 0.82 mV against 0.79 mV. The regulator's own .noise
-runs on the same netlist at 5 mA and agrees with the model within 0.07 %, so the pass device,
+runs on the same netlist at 5 mA and agrees with the model within 0.6 %, so the pass device,
 bias and enable block, which the model leaves out, add little in this band.
 
 The output noise is white within the band: the divider's and the reference resistor's thermal
 noise and the ea's thermal noise carry most of it. By the 1/f tangent principle (lecture notes
 "Noise Analysis and Modeling", section "Approximate Noise Calculation"), a line of constant
 f S(f) touches the output density at the top of the band, so the decade from 10 to 100 kHz
-dominates; it carries 81 % of the power at every corner. The ea's 1/f noise is well below the
+dominates; it carries 54 to 62 % of the power. The reference path's share grew with the filter,
+whose resistor's noise is shaped by its 51 pF (kT/C about 9 uV at REF). The ea's 1/f noise is well below the
 white floor there, because its inputs have the area that offset asks for.
 
 ![output noise density, model and .noise, tt](plots/noise.png)
@@ -594,11 +692,22 @@ tail off. The release is taken where HG crosses VIN/2 and where VIN - V(PG) pass
 ## Limitations
 
 - A VIN dip to between the take-back (1.64 to 1.66 V) and about 1.8 V that returns within tens
-  of microseconds overshoots to as much as 1985 mV (ff_hot). A symmetric slew enhancement of the
+  of microseconds overshoots to as much as 1980 mV (ff_hot). A symmetric slew enhancement of the
   ea's tail is the fix; a pull-up on PG was tried and removed (`doc/failures.md`, F16).
 - VIN edges of 1 us and load edges of 100 ns take VOUT outside 1.8 V ± 10 %.
 - The bias-ready threshold follows VIN (0.2 uA of the bias unit's current at 2.3 V, 0.6 to
   0.75 uA at 3.6 V, against 1.4 to 2.7 uA when the bias runs). If the bias core stopped while
   enabled, it would restart only at the next enable.
-- Only the ea and the divider are drawn; the enable, bias, pass and cc blocks are judged from
-  their schematics with estimated wire loads.
+- Only the ea and the divider are drawn; the enable, bias, bandgap, ref, pass and cc blocks are
+  judged from their schematics with estimated wire loads.
+- EN low leaves VOUT to fall through the load: there is no discharge, READY output or defined
+  wake-up yet.
+- With mismatch, the soft start's follower leaves REF up to 2.7 mV from REFU at the hand-over
+  (6 seeds at tt, `benches/blocks/ref_ramp.sp`), which then settles through the filter with a
+  190 us time constant; VOUT carries 1.5 times that for the first few hundred microseconds.
+- A REFSEL change while enabled takes effect at the next enable, and a trim code change while
+  enabled steps VOUT at once.
+- From EN with VIN already up, RDYR takes 19 to 32 us at 2.3 V (`benches/blocks/bandgap_startup.sp`
+  with ENB falling), so the start-up with the bandgap takes up to 51 us at ss_cold.
+- PSRR at 10 kHz is about 0.2 dB lower than with VREF on the ea's gate, because REF is now the
+  filter's node.

@@ -358,3 +358,30 @@ corners.
   is solved again as an op from the start-up's nodesets, less the nodes that the code drives;
   VIN walks in 25 mV steps. The VREF-side state is kept in the circuit on purpose, because it is
   what a REFSEL change while enabled must leave until the next enable.
+
+## F26. The whole run: a skipped soft start, a mismatch sample off, and leakage while disabled
+
+- Seen: `signoff run signoff/azocorereg.toml` on this tree.
+  1. modes at ss_cold with a 10 ms VIN ramp ended 32 mV low with no ready time: at RUN's rise
+     (VIN 2.10 V) the soft start's trip and hand-over latches were already set, so REF skipped
+     its ramp and crept up through the filter's 190 us time constant.
+  2. mismatch sample 34 read VOUT at 0.22 V, so output_error read -789 to +710 mV and the
+     pair fault could not be judged.
+  3. VIN current with EN low read 177 nA at tt, against about 1 nA before.
+- Cause: 1. the trip latch was set by the comparator's output KO and cleared only while KO read
+  "not reached", and at 2.1 V and -40 C the comparator is not yet working. 2. the bench starts
+  its transient from an operating point, which the new latches can leave off (as F19).
+  3. the bandgap's re-arm reference (F24) ran from VIN whatever ENB.
+- Fix: 2. the mismatch deck includes benches/running.inc; every sample runs and output_error
+  reads -3.61 to +4.10 mV. 3. a PMOS on ENB cuts the reference; 1.0 to 7.7 nA over the corners.
+- Not mended: 1. one attempt made RUN low clear TRIP whatever KO reads (an and-or-invert stage).
+  The ss_cold 10 ms case then was ready at once, but on the next whole run TRIP still set at
+  RUN's rise at fs_hot with a 3 ms ramp (KO already reads "reached" there at 2.1 V and 85 C,
+  with REF at 0 V), and the window bench's operating point at tt and 3.6 V landed off (VOUT
+  0.32 V). The stage was withdrawn. The fix that remains is in the comparator: its output must
+  not be trusted until it works, for example by arming the trip only after the ramp has moved
+  REF by a set fraction of REFU. Rows modes_ramp_ready and modes_ramp_end stand in
+  signoff/pending with this figure.
+- Also seen and not mended: PSRR at 10 kHz is about 0.2 dB lower at every corner (37.0 dB at
+  fs_hot against 37.2 dB), because REF is now the filter's node. The filter switch's well moved
+  from VIN to REFU changed nothing, and was put back.
