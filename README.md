@@ -100,11 +100,11 @@ rule is 10 to 100 kHz.
 
 ## Crossings
 
-`make crossings` runs the regulator's shortest benches (enable, window, stability, load_step,
-psrr, iq) at the crossings of the ranges: ss, tt, sf and fs at 85 C and 2.3 V, ff at -40 C and
+`make crossings` runs the regulator's shortest benches (enable, with both references, bandgap,
+window, stability, load_step, psrr, iq) at the crossings of the ranges: ss, tt, sf and fs at 85 C and 2.3 V, ff at -40 C and
 3.6 V, ff at 85 C and 2.3 V, sf and fs at -40 C and 3.6 V, ss with low R and C, ff with high R
-and C. From its last run, on the same circuit as this tree (extracted ea and divider), no crossing misses a row, and
-these come closer to a limit than the sign-off corners do:
+and C. Its last run (extracted ea and divider, before the on-chip reference) missed no row, and
+these came closer to a limit than the sign-off corners did:
 
 | row | limit | worst of the sign-off corners | crossings with less margin |
 |---|---|---|---|
@@ -113,6 +113,10 @@ these come closer to a limit than the sign-off corners do:
 
 An earlier run on the schematic, before fs_hot was a corner, put PSRR least at fs, 85 C, 2.3 V,
 high R and C (37.4 dB against 38.1 dB at ss_cold), so that crossing is now judged in CI as fs_hot.
+
+The table above is from the run before the on-chip reference was added. `make crossings` now
+also runs the bandgap's bench and the enable bench with the bandgap selected, and it has not
+been run on this tree, so those rows are not in the table yet.
 
 ## Set-up and use
 
@@ -149,9 +153,13 @@ azocorereg, with the dip row alone open, and SIGNOFF PASS for the divider and th
 ## What is not done
 
 `signoff/pending` lists what is not met, each with its best figure and reason: the VIN dip that
-stops above the hold's take-back (row modes_dip_peak). Known limits are in the datasheet: VIN
-edges of 1 us and load edges of 100 ns take VOUT outside 1.8 V ± 10 %, and a supply dip to
-between 1.66 and 1.8 V that returns quickly overshoots. Only the ea and the divider are drawn.
+stops above the hold's take-back (row modes_dip_peak); the 10 ms VIN ramp at ss_cold, where the
+soft start is skipped because the end-of-ramp comparator does not yet work when RUN rises near
+2.1 V (rows modes_ramp_ready and modes_ramp_end); and the power-down with its discharge, READY
+output and wake-up rows, not built yet. PSRR at 10 kHz lost about 0.2 dB at every corner with
+the filtered REF (37.0 dB at fs_hot). Known limits are in the datasheet: VIN edges of 1 us and
+load edges of 100 ns take VOUT outside 1.8 V ± 10 %, and a supply dip to between 1.66 and 1.8 V
+that returns quickly overshoots. Only the ea and the divider are drawn.
 
 Design failures and their fixes are in `doc/failures.md`; the design review's findings, each
 with the run that covers it, in `doc/design_review.rst`.

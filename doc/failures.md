@@ -385,3 +385,16 @@ corners.
 - Also seen and not mended: PSRR at 10 kHz is about 0.2 dB lower at every corner (37.0 dB at
   fs_hot against 37.2 dB), because REF is now the filter's node. The filter switch's well moved
   from VIN to REFU changed nothing, and was put back.
+
+## F27. Two trim seeds end their start-up with the select latch on the VREF side
+
+- Seen: the whole run in CI's clean clone (`signoff run signoff/azocorereg.toml`), trim bench:
+  ff_hot sample 39 and fs_hot sample 9 ended the start-up transient with SEL at VIN while REFSEL
+  was low, and RDYR low (the bandgap off), with gear integration; `make plots` also met it once at
+  tt. The other 158 seeds trim as the datasheet says.
+- Cause: not isolated. The select latch is a minimum-size static latch whose output SEL drives
+  the selector's 10 um PMOS gates and their well switches directly, and the soft start's
+  hand-over kicks REFU by tens of millivolts through those devices, so a kick can reach the
+  latch's state node. F22's trapezoidal ringing was one such kick.
+- Fix: none yet. Buffering SEL from the switch gates, so that the latch's own nodes see only
+  inverter gates, is the next step; the trim rows stand in signoff/pending with this figure.
