@@ -70,15 +70,18 @@ divider extracted (`make signoff`). The datasheet gives every figure with its ru
 | noise (stretch, model) | 100 uV | 27.6 uV | fs_hot |
 | model_agreement | ±20 % | -0.51 % | ff_hot |
 
-With the bandgap selected (REFSEL low), the project's own rows hold at every corner: the trim
-bench's 40 seeds a corner trim VOUT to within 6.6 mV of 1.8 V at -40 and 85 C and at 2.3 and
-3.6 V (limit 18 mV), with codes from -5 to +6 and VOUT monotonic in the code; the untrimmed 3
-sigma is at most 38.5 mV; PSRR at 10 kHz is at least 36.9 dB, Iq at tt 25.9 uA (limit 30 uA),
-the soft start at most 19.4 us, and the model's output noise agrees with .noise within 0.6 %.
+With the bandgap selected (REFSEL low), the trim bench's 40 seeds a corner trimmed VOUT to within
+6.6 mV of 1.8 V at -40 and 85 C and at 2.3 and 3.6 V (limit 18 mV), with codes from -5 to +6 and
+VOUT monotonic in the code, in the whole run where every seed started. The untrimmed 3 sigma is
+at most 38.5 mV, PSRR at 10 kHz at least 36.9 dB, Iq at tt 25.9 uA (limit 30 uA), the soft start
+at most 19.4 us, and the model's output noise agrees with .noise within 0.6 %.
 
-One of the project's own rows is not met: a VIN dip to 1.7 V that returns in 10 us peaks at
-1980 mV (ff_hot) against 1900 mV. It stays in `signoff/pending` with three recorded attempts
-(`doc/failures.md`, F16), as does the power-down with its READY output, which is not built yet.
+Some of the project's own rows are not met, and each stands in `signoff/pending` with its
+figure. A VIN dip to 1.7 V that returns in 10 us peaks at 1980 mV (ff_hot) against 1900 mV, after
+three recorded attempts (`doc/failures.md`, F16). In the last two CI runs 2 and 5 trim seeds of
+160 ended their start-up with the select latch on the VREF side (F27), and the same fault
+crashed the model bench in the minimum-area pair fault's copy, which is listed too. On a 10 ms VIN ramp at
+ss_cold the soft start is skipped (F26). The power-down with its READY output is not built yet.
 `signoff run` therefore ends SIGNOFF OPEN for azocorereg and SIGNOFF PASS for the ea and the
 divider.
 
@@ -153,7 +156,8 @@ azocorereg, with the dip row alone open, and SIGNOFF PASS for the divider and th
 ## What is not done
 
 `signoff/pending` lists what is not met, each with its best figure and reason: the VIN dip that
-stops above the hold's take-back (row modes_dip_peak); the 10 ms VIN ramp at ss_cold, where the
+stops above the hold's take-back (row modes_dip_peak); the trim rows, for two seeds of 160 whose
+start-up ends with the select latch on the VREF side; the 10 ms VIN ramp at ss_cold, where the
 soft start is skipped because the end-of-ramp comparator does not yet work when RUN rises near
 2.1 V (rows modes_ramp_ready and modes_ramp_end); and the power-down with its discharge, READY
 output and wake-up rows, not built yet. PSRR at 10 kHz lost about 0.2 dB at every corner with

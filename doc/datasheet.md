@@ -134,7 +134,9 @@ REFU, and the VIN-good latch sets only once the bias is up and REFOK (REFSEL or 
 
 The figures are from the same `make signoff` run, schematic for the bandgap and the ref block,
 with the ea and divider extracted; rows with 40 seeds come from the trim bench, one ngspice run
-a seed and corner.
+a seed and corner, in which every seed started. In the last two CI runs 2 and 5 seeds of 160 (ff_hot 39
+and fs_hot 9 in both) ended their start-up with the select latch on the VREF side (`doc/failures.md`, F27),
+so the trim rows stand in `signoff/pending`.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | fs_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -162,7 +164,9 @@ at any corner, within half a step, the bandgap's drift of at most 0.21 % over te
 seeds at tt (`benches/blocks/bandgap_mc.sp`), nearly all of it the collector mirror's offset,
 which moves VBG by 8.3 mV per mV.
 
-![trimmed VOUT against temperature, 40 seeds each at its own code, tt](plots/trim.png)
+The curve of trimmed VOUT against temperature (`make plots`, curve trim) is not in this datasheet:
+its run at tt met the select-latch fault of `doc/failures.md` F27 in one seed, and the script
+draws nothing when a run fails.
 
 The model adds the reference as its own terms. Its noise S_ref is a block run of the reference
 path (bias, bandgap at code 0 and the ref block settled, into the ea's REF gates) with either

@@ -389,7 +389,8 @@ corners.
 ## F27. Two trim seeds end their start-up with the select latch on the VREF side
 
 - Seen: the whole run in CI's clean clone (`signoff run signoff/azocorereg.toml`), trim bench:
-  ff_hot sample 39 and fs_hot sample 9 ended the start-up transient with SEL at VIN while REFSEL
+  ff_hot sample 39 and fs_hot sample 9 (and in a second run also tt 1, ss_cold 21, and fs_hot 27
+  in its VIN walk) ended the start-up transient with SEL at VIN while REFSEL
   was low, and RDYR low (the bandgap off), with gear integration; `make plots` also met it once at
   tt. The other 158 seeds trim as the datasheet says.
 - Cause: not isolated. The select latch is a minimum-size static latch whose output SEL drives
