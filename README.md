@@ -150,8 +150,10 @@ One regulator bench at one corner: `signoff sim signoff/azocorereg.toml BENCH --
 CI (`.ci/run`) installs make and patch with apt-get where they are missing and the Python
 packages of requirements.txt with pip, checks for ngspice, Magic, netgen, KLayout and signoff
 and the sky130A kit, and runs `make test`. On this 8-core machine the whole of `.ci/run` on a
-clean clone, with an empty HOME, took 3 min 1 s wall (make test 179 s). It ended SIGNOFF OPEN for
-azocorereg, with the dip row alone open, and SIGNOFF PASS for the divider and the ea.
+clean clone, with an empty HOME, took 24 min 48 s wall, about 13 minutes of it the trim bench.
+That run, on the tree before the last change to `signoff/pending`, ended SIGNOFF FAIL for
+azocorereg: the pair fault's model row crashed on the select-latch fault (F27), which is now
+listed, and the trim rows stood open. The listed tree has not been run through CI.
 
 ## What is not done
 
