@@ -72,11 +72,7 @@ def on_same_grid(run, name, f):
 def started(run, name, prefixes):
     """Nodesets from a start-up's end state, so that each op lands in the running state: a DC
     solution can hold the latches either way, and gmin stepping drops plain nodesets."""
-    path = os.path.join(run, name)
-    if not os.path.exists(path):
-        raise spicerun.SpiceError(f"{name} was not written")
-    with open(path) as f:
-        return spicerun.nodesets(f.read(), prefixes)
+    return spicerun.nodesets_from(os.path.join(run, name), prefixes)
 
 
 def settled(log, refsel, where, name):

@@ -57,3 +57,11 @@ def test_nodesets_fail_on_none_found():
         spicerun.nodesets(IC, ("xref.",))
     with pytest.raises(spicerun.SpiceError):
         spicerun.nodesets("garbled", ("xdut.",))
+
+
+def test_nodesets_from_a_file_and_a_missing_one(tmp_path):
+    path = tmp_path / "start.ic"
+    path.write_text(IC)
+    assert spicerun.nodesets_from(str(path), ("xdut.",), r"xdut\.sel") == ".nodeset v(xdut.xref.trip)=3"
+    with pytest.raises(spicerun.SpiceError):
+        spicerun.nodesets_from(str(tmp_path / "none.ic"), ("xdut.",))

@@ -52,3 +52,11 @@ def nodesets(ic, prefixes, skip=None):
     if not lines:
         raise SpiceError("the start-up wrote none of the circuit's node voltages")
     return "\n".join(lines)
+
+
+def nodesets_from(path, prefixes, skip=None):
+    """nodesets() from the file that a start-up's wrnodev wrote; a missing file fails."""
+    if not os.path.exists(path):
+        raise SpiceError(f"{os.path.basename(path)} was not written")
+    with open(path) as f:
+        return nodesets(f.read(), prefixes, skip)

@@ -335,10 +335,7 @@ def run(folder, header, netlist):
         os.remove(ic)
     log = spicerun.run(folder, "start", start_deck(header, netlist))
     check_running(read_op(log, "start"), VIN)
-    if not os.path.exists(ic):
-        raise spicerun.SpiceError("the start-up wrote no start.ic")
-    with open(ic) as f:
-        start = spicerun.nodesets(f.read(), ("vout", "xdut."), CODE_NODES)
+    start = spicerun.nodesets_from(ic, ("vout", "xdut."), CODE_NODES)
     return judge(spicerun.run(folder, "trim", deck(header, netlist, start)))
 
 
