@@ -8,8 +8,8 @@ have, was reviewed on its own, with runs of the regulator (E1, E2), and so was a
 proposed for E1 (B1 to B4), which was then removed. The plan's fourth phase, the on-chip
 reference with its soft start and a latched selector, was reviewed before any of it was
 designed (R1 to R5); R3 concerns the READY output, which is not built yet, and is listed in
-``signoff/pending``. Three faults met while the reference was built and run (S2 to S4) were
-added after. Each row gives the failing
+``signoff/pending``. Faults met while the reference was built and run (S2 to S5) were added
+after. Each row gives the failing
 case as found, its severity, the fix or the reason for none, and the test or run that now
 covers it. A run named ``signoff sim ... BENCH`` is
 ``signoff sim signoff/azocorereg.toml BENCH --corner C``; figures are from the extracted ea and
@@ -242,4 +242,9 @@ Severity: *high* breaks a limit of the specification at a corner; *medium* leave
      - kept in the circuit; benches that start from an operating point take the running state
        from nodesets or a start-up transient, and print the selector's state (F19, F25)
      - rows select_psrr_bandgap, and the trim bench's check of every latch at every point
-
+   * - S5
+     - Datasheet stated release and take-back for REFSEL high only, trim changes acting at once,
+       and no VREF timing
+     - low
+     - wording corrected in datasheet and README
+     - none; no bench ramps VIN slowly with REFSEL low

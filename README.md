@@ -12,7 +12,7 @@ and the layout, is [doc/datasheet.md](doc/datasheet.md).
 |---|---|---|
 | VIN, VSS | supply | battery rail, 2.3 to 3.6 V, and ground |
 | EN | input | enable, a VIN-domain level, active high, deglitched |
-| VREF | input | external 1.2 V reference, fed through 10 kOhm |
+| VREF | input | external 1.2 V reference, fed through 10 kOhm; at 1.2 V before VIN rises (EN tied to VIN) or before EN rises |
 | REFSEL | input | VIN-domain level: high selects VREF and turns the bandgap off, low selects the bandgap; held from the wake-up on |
 | T0 to T4 | input | trim code, two's complement (T4 the sign), VIN-domain static levels; all low is the untrimmed nominal |
 | VOUT | output | 1.8 V to the core and its 400 pF |
@@ -164,8 +164,8 @@ soft start is skipped because the end-of-ramp comparator does not yet work when 
 2.1 V (rows modes_ramp_ready and modes_ramp_end); and the power-down with its discharge, READY
 output and wake-up rows, not built yet. PSRR at 10 kHz lost about 0.2 dB at every corner with
 the filtered REF (37.0 dB at fs_hot). Known limits are in the datasheet: VIN edges of 1 us and
-load edges of 100 ns take VOUT outside 1.8 V ± 10 %, and a supply dip to between 1.66 and 1.8 V
-that returns quickly overshoots. Only the ea and the divider are drawn.
+load edges of 100 ns take VOUT outside 1.8 V ± 10 %, and with REFSEL high a supply dip to
+between 1.66 and 1.8 V that returns quickly overshoots. Only the ea and the divider are drawn.
 
 Design failures and their fixes are in `doc/failures.md`; the design review's findings, each
 with the run that covers it, in `doc/design_review.rst`.

@@ -19,14 +19,15 @@ good.
 | VIN | supply | battery rail, 2.3 to 3.6 V |
 | VSS | ground | |
 | EN | input | enable, a VIN-domain level, active high, deglitched |
-| VREF | input | 1.2 V reference, fed through 10 kOhm |
+| VREF | input | 1.2 V reference, fed through 10 kOhm; at 1.2 V before VIN rises (EN tied to VIN) or before EN rises |
 | REFSEL | input | reference select, a VIN-domain level: high selects VREF and turns the bandgap off, low selects the bandgap |
 | T0 to T4 | input | trim code, two's complement with T4 the sign bit, VIN-domain static levels; all low is the untrimmed nominal |
 | VOUT | output | 1.8 V to the core and its 400 pF |
 
 REFSEL is held from the wake-up on (the moment the pass device's hold lets go), so a change
 while the regulator is enabled takes effect at the next enable. The trim pins are static: a
-code change while enabled steps VOUT by up to 16 steps of about 5 mV at once.
+code change while enabled moves VOUT by the code difference in steps of about 5 mV, through the
+REF filter's 190 us time constant.
 
 ## Operating conditions
 
@@ -36,7 +37,7 @@ code change while enabled steps VOUT by up to 16 steps of about 5 mV at once.
 | Temperature | -40 | 27 | 85 | C |
 | Load current | 0.1 | | 10 | mA |
 | Load capacitance (on-chip, no external capacitor) | 360 | 400 | 440 | pF |
-| VREF (source resistance 10 kOhm), REFSEL high | | 1.2 | | V |
+| VREF (source resistance 10 kOhm), REFSEL high; at 1.2 V before VIN rises (EN tied to VIN) or before EN rises | | 1.2 | | V |
 | Trim code, REFSEL low | -16 | 0 | +15 | |
 | EN low, falling trip | 0.28 VIN | | 0.34 VIN | |
 | EN high, rising trip | 0.62 VIN | | 0.67 VIN | |
@@ -121,7 +122,8 @@ switches that ends at a gate, so the trim scales the whole output by a ratio fla
 temperature and no switch carries DC current. Code 0 is VBG = 1.2 V; a step is 0.287 % and the
 range is -4.6 to +4.3 %. The bandgap's start-up kicks the mirror first and C2 only once the
 mirror conducts, and re-arms whenever the core stops. RDYR rises about 6 us after the core has
-settled with headroom.
+settled with headroom. At 85 C on slow VIN ramps it also rises at a low VIN, before the core
+regulates.
 
 The ref block selects REFU from VREF or VBG through switches whose PMOS wells follow REFU. The
 selection is latched from the wake-up on. When the hold lets go (RUN), a follower slews REF from
@@ -194,9 +196,11 @@ start-up transient, and print the selector's state beside their figures.
 
 With EN tied to VIN or driven on its own, the enable block keeps the pass device off until EN
 has been high for about 1 us, the bias unit carries current and VIN has passed 2.12 to 2.14 V.
-It takes PG back when VIN falls under 1.64 to 1.66 V (modes_vgood bench, slow ramps, every
-corner). The figures below are from the same `make signoff` run (extracted ea and divider), each
-the least margin over its row's cases.
+With REFSEL low at 85 C, on slow VIN ramps, RDYR rises before the bandgap regulates, so the hold
+lets go, and takes PG back, well below that level before the start. It takes PG back when VIN
+falls under 1.64 to 1.66 V with REFSEL high (modes_vgood bench, slow ramps, every corner), and
+with REFSEL low at a higher VIN, where the bandgap's RDYR falls. The figures below are from the
+same `make signoff` run (extracted ea and divider), each the least margin over its row's cases.
 
 | Case | Limit | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|---|
@@ -695,9 +699,10 @@ tail off. The release is taken where HG crosses VIN/2 and where VIN - V(PG) pass
 
 ## Limitations
 
-- A VIN dip to between the take-back (1.64 to 1.66 V) and about 1.8 V that returns within tens
-  of microseconds overshoots to as much as 1980 mV (ff_hot). A symmetric slew enhancement of the
-  ea's tail is the fix; a pull-up on PG was tried and removed (`doc/failures.md`, F16).
+- With REFSEL high, a VIN dip to between the take-back (1.64 to 1.66 V) and about 1.8 V that
+  returns within tens of microseconds overshoots to as much as 1980 mV (ff_hot). A symmetric
+  slew enhancement of the ea's tail is the fix; a pull-up on PG was tried and removed
+  (`doc/failures.md`, F16).
 - VIN edges of 1 us and load edges of 100 ns take VOUT outside 1.8 V ± 10 %.
 - The bias-ready threshold follows VIN (0.2 uA of the bias unit's current at 2.3 V, 0.6 to
   0.75 uA at 3.6 V, against 1.4 to 2.7 uA when the bias runs). If the bias core stopped while
@@ -710,7 +715,8 @@ tail off. The release is taken where HG crosses VIN/2 and where VIN - V(PG) pass
   (6 seeds at tt, `benches/blocks/ref_ramp.sp`), which then settles through the filter with a
   190 us time constant; VOUT carries 1.5 times that for the first few hundred microseconds.
 - A REFSEL change while enabled takes effect at the next enable, and a trim code change while
-  enabled steps VOUT at once.
+  enabled moves VOUT by the code difference in steps of about 5 mV, through the REF filter's
+  190 us time constant.
 - From EN with VIN already up, RDYR takes 19 to 32 us at 2.3 V (`benches/blocks/bandgap_startup.sp`
   with ENB falling), so the start-up with the bandgap takes up to 51 us at ss_cold.
 - PSRR at 10 kHz is about 0.2 dB lower than with VREF on the ea's gate, because REF is now the
