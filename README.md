@@ -78,7 +78,7 @@ at most 19.4 us, and the model's output noise agrees with .noise within 0.6 %.
 
 Some of the project's own rows are not met, and each stands in `signoff/pending` with its
 figure. A VIN dip to 1.7 V that returns in 10 us peaks at 1980 mV (ff_hot) against 1900 mV, after
-three recorded attempts (`doc/failures.md`, F16). In the last two CI runs 2 and 5 trim seeds of
+three recorded attempts (`doc/failures.md`, F16). In three CI runs 2, 5 and 5 trim seeds of
 160 ended their start-up with the select latch on the VREF side (F27), and the same fault
 crashed the model bench in the minimum-area pair fault's copy, which is listed too. On a 10 ms VIN ramp at
 ss_cold the soft start is skipped (F26). The power-down with its READY output is not built yet.
@@ -149,11 +149,14 @@ One regulator bench at one corner: `signoff sim signoff/azocorereg.toml BENCH --
 
 CI (`.ci/run`) installs make and patch with apt-get where they are missing and the Python
 packages of requirements.txt with pip, checks for ngspice, Magic, netgen, KLayout and signoff
-and the sky130A kit, and runs `make test`. On this 8-core machine the whole of `.ci/run` on a
-clean clone, with an empty HOME, took 24 min 48 s wall, about 13 minutes of it the trim bench.
-That run, on the tree before the last change to `signoff/pending`, ended SIGNOFF FAIL for
-azocorereg: the pair fault's model row crashed on the select-latch fault (F27), which is now
-listed, and the trim rows stood open. The listed tree has not been run through CI.
+and the sky130A kit, and runs `make test`. On this 8-core machine, on a clean clone with an
+empty HOME, `make test` took 3860 s in the last run of `.ci/run` (the whole run took 24 min 48 s
+in an earlier session). That run, on the tree with the current `signoff/pending`,
+exited 0: SIGNOFF OPEN for azocorereg, where the trim rows (5 seeds of 160 with the select latch
+on the VREF side), the dip row and the pair fault's model row (crashed on F27) stood open, and
+SIGNOFF PASS for the ea and the divider. In that run the 10 ms ramp at ss_cold met
+modes_ramp_ready and modes_ramp_end (0.74 mV from 1.8 V at the end), which stay listed because
+earlier runs missed them.
 
 ## What is not done
 
