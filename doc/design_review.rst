@@ -85,18 +85,18 @@ Severity: *high* breaks a limit of the specification at a corner; *medium* leave
    * - DR9
      - VIN 2.3 to 3.6 V in 1 us at 10 mA takes VOUT to 2.40 V (ss_cold, schematic)
      - high
-     - none: the 10 us edges hold 1.8 V +- 10 % (1771 to 1828 mV at 5 mA); a PG pull-up boost
+     - none: the 10 us edges hold 1.8 V +- 10 % (1770 to 1829 mV at 5 mA); a PG pull-up boost
        was tried and removed (B1, B2), and a tail boost is later work
      - ``benches/line.sp`` at every corner, rows line_10u_high and line_10u_low; the 1 us
-       edges (975 to 2287 mV) and a 0.3 V sag in 1 us (-42 to -67 mV) printed and stated in
+       edges (976 to 2285 mV) and a 0.3 V sag in 1 us (-43 to -67 mV) printed and stated in
        the datasheet
    * - DR10
      - A 50 ns EN low empties VOUT for 5.7 to 8.9 us
      - high
      - EN deglitch: an RC of poly and MIM into a Schmitt inverter in ``spice/enable.spice``
      - ``benches/modes_en.sp`` and ``modes_toggle.sp`` at every corner: 50 and 200 ns lows move
-       VOUT by under 30 nV (row modes_glitch), a 5 us low turns the regulator off (modes_en_off)
-       and it is ready again within 10 us
+       VOUT by under 30 uV (row modes_glitch), a 5 us low turns the regulator off (modes_en_off)
+       and it is ready again within 25 us
    * - DR11
      - PM 47.9 deg at ff_hot, 0.1 mA (46.1 deg at 440 pF), before extraction
      - medium
@@ -114,15 +114,16 @@ Severity: *high* breaks a limit of the specification at a corner; *medium* leave
      - 0.1 to 10 mA with 100 ns edges: -371 to -428 mV
      - medium
      - none in the circuit: the specification's step has 10 us edges
-     - ``benches/load_step.sp`` prints 0.1 to 10 mA with 1 us edges (-158 / +148 mV at most)
-       and 100 ns edges (-470 / +281 mV at most, fs_hot); the datasheet states them
+     - ``benches/load_step.sp`` prints 0.1 to 10 mA with 1 us edges (-154 / +148 mV at most)
+       and 100 ns edges (-464 / +280 mV at most, fs_hot); the datasheet states them
    * - DR14
      - A pair fault patching only ``spice/ea.spice`` is lost once the ea is drawn
      - medium
      - ``pair_min_area.patch`` patches ``layout/core.py`` and ``spice/ea.spice`` and rebuilds
        with ``make gds``
-     - the fault in ``signoff run`` fails output_error (-57 to +70 mV) and the model's
-       model_output_error (58 to 65 mV)
+     - the fault in ``signoff run`` fails output_error (-40 to +53 mV); the model's copy moves
+       model_output_error to 62 to 65 mV at three corners, and stands in ``signoff/pending``
+       since its ss_cold run crashed on F27
    * - DR15
      - EN tied to VIN, a 20 us ramp to 3.6 V peaks near 2.0 V at ff_hot
      - high

@@ -55,33 +55,36 @@ logic fault therefore do not apply, and none is built.
 
 Every binding row of the specification is met at tt, ss_cold, ff_hot and the project's fourth
 corner fs_hot, with REFSEL tied to VIN (the bench's 1.2 V through 10 kOhm) and the ea and
-divider extracted (`make signoff`). The datasheet gives every figure with its run. In brief:
+divider extracted, in the whole `signoff run` of the last clean-clone `.ci/run` (on 1207b37,
+whose circuits and benches are this tree's). The datasheet gives every figure with its run. In
+brief:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| output_error, 40 seeds | ±24 mV | -3.61 to +4.10 mV | tt |
+| output_error, 40 seeds | ±24 mV | -3.84 to +4.18 mV | tt |
 | output_window | 30 mV | 1.45 mV | ff_hot, 2.3 V |
 | dropout at 10 mA | 250 mV | 69.1 mV | ss_cold |
 | phase_margin | 45 deg | 51.7 deg (49.7 at 440 pF) | ff_hot, 0.1 mA |
 | undershoot | 250 mV | 9.9 mV | fs_hot |
 | psrr at 10 kHz | 35 dB | 37.0 dB | fs_hot |
-| quiescent | 60 uA | 22.0 uA | tt |
-| offset (stretch), 40 seeds | ±3 mV | -2.68 to +2.96 mV | tt |
+| quiescent | 60 uA | 21.8 uA | tt |
+| offset (stretch), 40 seeds | ±3 mV | -2.34 to +2.56 mV | tt |
 | noise (stretch, model) | 100 uV | 27.6 uV | fs_hot |
 | model_agreement | ±20 % | -0.51 % | ff_hot |
 
-With the bandgap selected (REFSEL low), the trim bench's 40 seeds a corner trimmed VOUT to within
-6.6 mV of 1.8 V at -40 and 85 C and at 2.3 and 3.6 V (limit 18 mV), with codes from -5 to +6 and
-VOUT monotonic in the code, in the whole run where every seed started. The untrimmed 3 sigma is
-at most 38.5 mV, PSRR at 10 kHz at least 36.9 dB, Iq at tt 25.9 uA (limit 30 uA), the soft start
-at most 19.4 us, and the model's output noise agrees with .noise within 0.6 %.
+With the bandgap selected (REFSEL low), in an earlier whole run in which every seed started, the
+trim bench's 40 seeds a corner trimmed VOUT to within 6.6 mV of 1.8 V at -40 and 85 C and at 2.3
+and 3.6 V (limit 18 mV), with codes from -5 to +6 and VOUT monotonic in the code, and the
+untrimmed 3 sigma was at most 38.5 mV. In the last whole run PSRR at 10 kHz is at least 36.9 dB,
+Iq at tt 25.9 uA (limit 30 uA), the soft start at most 19.4 us, and the model's output noise
+agrees with .noise within 0.6 %.
 
 Some of the project's own rows are not met, and each stands in `signoff/pending` with its
 figure. A VIN dip to 1.7 V that returns in 10 us peaks at 1980 mV (ff_hot) against 1900 mV, after
 three recorded attempts (`doc/failures.md`, F16). In three CI runs 2, 5 and 5 trim seeds of
 160 ended their start-up with the select latch on the VREF side (F27), and the same fault
-crashed the model bench in the minimum-area pair fault's copy, which is listed too. On a 10 ms VIN ramp at
-ss_cold the soft start is skipped (F26). The power-down with its READY output is not built yet.
+crashed the model bench in the minimum-area pair fault's copy, which is listed too. The power-down
+with its READY output is not built yet.
 `signoff run` therefore ends SIGNOFF OPEN for azocorereg and SIGNOFF PASS for the ea and the
 divider.
 
@@ -92,12 +95,13 @@ ea's input-referred noise (fitted as Sw + K/f^alpha, alpha free), its tail curre
 of its units, the divider's thermal noise, the reference path's noise at REF with either
 reference, the bandgap's sensitivity to its collector mirror, and the loop gain at 5 mA. It
 runs as the `model` bench of `signoff/azocorereg.toml`, which also runs the regulator's own
-.noise with each reference for rows model_agreement and model_agreement_bandgap. From `make
-signoff` (extracted ea and divider), at tt the model's output-error sigma is 1.38 mV against
-1.29 mV from the 40-seed mismatch run of the transistors. With the bandgap, its untrimmed sigma
-is 10.2 to 11.2 mV over the corners against 11.1 to 11.5 mV from the trim bench's 40 seeds. The
-planted minimum-area pair moves the model's figure to 58 to 65 mV (row model_output_error) as it
-moves the transistors' to 70 mV (from the run before the reference was added). The output noise
+.noise with each reference for rows model_agreement and model_agreement_bandgap. From the same
+whole run (extracted ea and divider), at tt the model's output-error sigma is 1.38 mV against
+1.34 mV from the 40-seed mismatch run of the transistors. With the bandgap, its untrimmed sigma
+is 10.2 to 11.2 mV over the corners against 11.1 to 11.5 mV from the trim bench's 40 seeds (in the
+earlier whole run in which every seed started). In the same whole run the planted minimum-area
+pair moves the model's figure to 62 to 65 mV at tt, ff_hot and fs_hot (row model_output_error;
+its ss_cold run crashed on F27) and the transistors' 40 seeds to -40 to +53 mV. The output noise
 agrees with .noise within 0.6 % with either reference, and its dominant decade by the 1/f tangent
 rule is 10 to 100 kHz.
 
@@ -155,20 +159,20 @@ in an earlier session). That run, on the tree with the current `signoff/pending`
 exited 0: SIGNOFF OPEN for azocorereg, where the trim rows (5 seeds of 160 with the select latch
 on the VREF side), the dip row and the pair fault's model row (crashed on F27) stood open, and
 SIGNOFF PASS for the ea and the divider. In that run the 10 ms ramp at ss_cold met
-modes_ramp_ready and modes_ramp_end (0.74 mV from 1.8 V at the end), which stay listed because
-earlier runs missed them.
+modes_ramp_ready and modes_ramp_end (0.74 mV from 1.8 V at the end), so the two rows have left
+`signoff/pending`.
 
 ## What is not done
 
 `signoff/pending` lists what is not met, each with its best figure and reason: the VIN dip that
-stops above the hold's take-back (row modes_dip_peak); the trim rows, for two seeds of 160 whose
-start-up ends with the select latch on the VREF side; the 10 ms VIN ramp at ss_cold, where the
-soft start is skipped because the end-of-ramp comparator does not yet work when RUN rises near
-2.1 V (rows modes_ramp_ready and modes_ramp_end); and the power-down with its discharge, READY
-output and wake-up rows, not built yet. PSRR at 10 kHz lost about 0.2 dB at every corner with
-the filtered REF (37.0 dB at fs_hot). Known limits are in the datasheet: VIN edges of 1 us and
-load edges of 100 ns take VOUT outside 1.8 V ± 10 %, and with REFSEL high a supply dip to
-between 1.66 and 1.8 V that returns quickly overshoots. Only the ea and the divider are drawn.
+stops above the hold's take-back (row modes_dip_peak); the trim rows, for the two to five seeds
+of 160 (by CI run) whose start-up ends with the select latch on the VREF side; the minimum-area
+pair fault's model row, whose copy crashed on the same fault; and the power-down with its
+discharge, READY output and wake-up rows, not built yet. PSRR at 10 kHz lost about 0.2 dB at
+every corner with the filtered REF (37.0 dB at fs_hot). Known limits are in the datasheet: VIN
+edges of 1 us and load edges of 100 ns take VOUT outside 1.8 V ± 10 %, and with REFSEL high a
+supply dip to between 1.66 and 1.8 V that returns quickly overshoots. Only the ea and the
+divider are drawn.
 
 Design failures and their fixes are in `doc/failures.md`; the design review's findings, each
 with the run that covers it, in `doc/design_review.rst`.

@@ -65,8 +65,9 @@ the regulator's benches.
 
 ## Results by corner
 
-Every figure in this section is from `make signoff` on this tree (`signoff run
-signoff/azocorereg.toml`, run folders in build/signoff/azocorereg/spec/), with the ea and divider
+Every figure in this section is from `make signoff` in the last clean-clone `.ci/run`, on 1207b37,
+whose circuits and benches are this tree's (`signoff run signoff/azocorereg.toml`, run folders in
+build/signoff/azocorereg/spec/), with the ea and divider
 extracted (Magic, C only) and the other blocks schematic, unless a row says model. REFSEL is tied
 to VIN and the trim pins to VSS, so the reference is the bench's 1.2 V through 10 kOhm. The corners
 are tt (3.0 V, 27 C), ss_cold (ss, 2.3 V, -40 C, high R and C), ff_hot (ff, 3.6 V, 85 C, low R and
@@ -74,19 +75,19 @@ C) and fs_hot (fs, 2.3 V, 85 C, high R and C), where PSRR is least.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | fs_hot | Bench |
 |---|---|---|---|---|---|---|
-| Output error at 5 mA, mean ± 3 sigma, 40 seeds | ±24 mV | -3.61 to +4.10 mV | | | | mismatch |
-| Offset of the ea, mean ± 3 sigma, 40 seeds | ±3 mV | -2.68 to +2.96 mV | | | | mismatch |
+| Output error at 5 mA, mean ± 3 sigma, 40 seeds | ±24 mV | -3.84 to +4.18 mV | | | | mismatch |
+| Offset of the ea, mean ± 3 sigma, 40 seeds | ±3 mV | -2.34 to +2.56 mV | | | | mismatch |
 | Worst \|VOUT - 1.8 V\|, 0.1 to 10 mA, VIN 2.3 to 3.6 V | 30 mV | 1.05 mV | 0.70 mV | 1.45 mV | 1.39 mV | window |
 | Dropout at 10 mA | 250 mV | | 69.1 mV | | | dropout |
 | Phase margin at 0.1 / 1 / 10 mA | 45 deg | 63.4 / 111.4 / 126.9 | 76.3 / 119.9 / 129.2 | 51.7 / 101.8 / 121.8 | 69.1 / 117.0 / 129.1 | stability |
 | Phase margin at 0.1 mA, 360 / 440 pF | 45 deg | 65.9 / 61.1 | 78.9 / 73.9 | 54.0 / 49.7 | 71.7 / 66.8 | stability |
-| Unity-gain frequency at 0.1 / 10 mA | | 784 kHz / 1.63 MHz | 789 kHz / 1.29 MHz | 801 kHz / 1.85 MHz | 635 kHz / 1.18 MHz | stability |
-| Least gain margin | | 9.8 dB | 10.1 dB | 10.4 dB | 10.8 dB | stability |
+| Unity-gain frequency at 0.1 / 10 mA | | 782 kHz / 1.62 MHz | 786 kHz / 1.29 MHz | 799 kHz / 1.85 MHz | 634 kHz / 1.17 MHz | stability |
+| Least gain margin | | 11.0 dB | 11.3 dB | 11.7 dB | 12.0 dB | stability |
 | PSRR at 10 kHz, 5 mA | 35 dB | 39.6 dB | 37.7 dB | 41.3 dB | 37.0 dB | psrr |
 | Undershoot, 0.5 to 5 mA in 10 us | 250 mV | 7.2 mV | 7.0 mV | 7.2 mV | 9.9 mV | load_step |
-| Quiescent current at 0.1 mA | 60 uA | 22.0 uA | | | | iq |
-| VOUT - 1.8 V at 5 mA after EN | ±30 mV | +0.26 mV | +0.04 mV | +0.42 mV | +0.34 mV | enable |
-| Start-up, EN to VOUT within ±30 mV | 200 us | 18.0 us | 24.6 us | 14.1 us | 24.1 us | enable |
+| Quiescent current at 0.1 mA | 60 uA | 21.8 uA | | | | iq |
+| VOUT - 1.8 V at 5 mA after EN | ±30 mV | +0.26 mV | +0.03 mV | +0.43 mV | +0.34 mV | enable |
+| Start-up, EN to VOUT within ±30 mV | 200 us | 18.0 us | 24.4 us | 14.1 us | 24.0 us | enable |
 | VIN current with EN low | 1 uA | 1.0 to 7.7 nA over the corners | | | | enable |
 | Output noise, 10 Hz to 100 kHz (model) | 100 uV | 24.4 uV | 21.6 uV | 26.4 uV | 27.6 uV | model |
 | Model against the regulator's .noise | ±20 % | -0.43 % | -0.36 % | -0.51 % | -0.38 % | model |
@@ -95,10 +96,10 @@ The limits of quiescent current and dropout apply at tt and ss_cold alone. PSRR 
 about 0.2 dB lower at every corner than with VREF on the ea's gate (37.2 dB at fs_hot before):
 REF is now the filter's node, whose impedance at 10 kHz is some 300 kOhm instead of the pin's
 10 kOhm, so ripple coupled through the input pair's gate capacitance moves it slightly. Start-up
-now includes the soft start (12 to 19 us). The VIN current with EN low is leakage; 1.0 to 7.7 nA
-is from the enable bench after the bandgap's re-arm reference was cut by ENB (the whole run put
-177 nA at tt before that). Each loop crosses unity gain once at every corner, load
-and load capacitance, and the sensitivity peak is at most 4.8 dB. The gain margins are the least
+now includes the soft start (12 to 19 us). The VIN current with EN low is leakage, 1.0 to 7.7 nA
+with the bandgap's re-arm reference cut by ENB (a whole run before that cut put 177 nA at tt).
+Each loop crosses unity gain once at every corner, load and load capacitance, and the
+sensitivity peak is at most 4.4 dB. The gain margins are the least
 over the three loads and the three load capacitances.
 
 ![loop gain and phase at 0.1 and 10 mA, tt](plots/loop_gain.png)
@@ -135,10 +136,11 @@ switches and passives lie between the selected reference and REF. The VIN-good c
 REFU, and the VIN-good latch sets only once the bias is up and REFOK (REFSEL or RDYR) is high.
 
 The figures are from the same `make signoff` run, schematic for the bandgap and the ref block,
-with the ea and divider extracted; rows with 40 seeds come from the trim bench, one ngspice run
-a seed and corner, in which every seed started. In the last two CI runs 2 and 5 seeds of 160 (ff_hot 39
-and fs_hot 9 in both) ended their start-up with the select latch on the VREF side (`doc/failures.md`, F27),
-so the trim rows stand in `signoff/pending`.
+with the ea and divider extracted, except the rows with 40 seeds. Those come from the trim
+bench, one ngspice run a seed and corner, in an earlier whole run in which every seed started.
+In three CI runs 2, 5 and 5 seeds of 160 (ff_hot 39 and fs_hot 9 in all three) ended their
+start-up with the select latch on the VREF side (`doc/failures.md`, F27), which leaves the trim
+rows unmeasured, so they stand in `signoff/pending`.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | fs_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -146,9 +148,9 @@ so the trim rows stand in `signoff/pending`.
 | RDYR after VIN reaches 2.0 V, 1 us ramp | 20 us | 7.0 us | 11.9 us | 5.0 us | 13.5 us | bandgap |
 | Bandgap supply current | 6 uA | 4.07 uA | 3.12 uA | 5.20 uA | 3.79 uA | bandgap |
 | Soft start, RUN to REF within 1 % (VREF / bandgap) | 25 us | 14.7 / 14.2 us | 17.5 / 18.8 us | 11.9 / 11.7 us | 19.4 / 19.4 us | enable |
-| Largest REF move after the soft start (VREF / bandgap) | 0.5 mV | 0.06 / 0.03 mV | 0.07 / 0.03 mV | 0.17 / 0.12 mV | 0.02 / 0.04 mV | enable |
-| VOUT - 1.8 V after EN, bandgap, untrimmed | ±30 mV | +0.53 mV | +1.79 mV | -6.76 mV | +0.78 mV | enable |
-| Start-up from EN, bandgap | 200 us | 28.2 us | 51.2 us | 19.6 us | 39.9 us | enable |
+| Largest REF move after the soft start (VREF / bandgap) | 0.5 mV | 0.06 / 0.03 mV | 0.08 / 0.03 mV | 0.11 / 0.20 mV | 0.02 / 0.04 mV | enable |
+| VOUT - 1.8 V after EN, bandgap, untrimmed | ±30 mV | +0.53 mV | +1.79 mV | -6.78 mV | +0.78 mV | enable |
+| Start-up from EN, bandgap | 200 us | 28.1 us | 51.2 us | 19.5 us | 40.0 us | enable |
 | PSRR at 10 kHz, bandgap | 35 dB | 39.4 dB | 37.6 dB | 41.1 dB | 36.9 dB | psrr |
 | Quiescent current at 0.1 mA, bandgap | 30 uA | 25.9 uA | | | | iq |
 | Trimmed \|VOUT - 1.8 V\|, -40 and 85 C, 2.3 and 3.6 V, 40 seeds | 18 mV | 6.10 mV | 6.60 mV | 6.49 mV | 5.85 mV | trim |
@@ -185,7 +187,7 @@ divider's together with VOUT/VBG times sigma(VBG).
 |---|---|---|---|---|
 | sigma(VBG) | 7.01 mV | 6.73 mV | 7.05 mV | 7.43 mV |
 | Untrimmed output sigma, model | 10.6 mV | 10.2 mV | 10.7 mV | 11.2 mV |
-| Untrimmed output sigma, transistors, 40 seeds | 11.3 mV | 11.4 mV | 11.1 mV | 11.5 mV |
+| Untrimmed output sigma, transistors, 40 seeds (earlier whole run) | 11.3 mV | 11.4 mV | 11.1 mV | 11.5 mV |
 
 The select latch has a DC solution on the VREF side while REFSEL is low, because that is the
 state a REFSEL change while enabled must keep until the next enable. Benches that start from an
@@ -204,17 +206,18 @@ same `make signoff` run (extracted ea and divider), each the least margin over i
 
 | Case | Limit | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|---|
-| VOUT peak, VIN ramps of 1 us to 10 ms with EN tied to VIN, 0.1 mA | 1900 mV | 1806 mV | 1802 mV | 1811 mV | 1803 mV |
-| Ready after VIN reaches 2.3 V on those ramps | 200 us | 17.0 us | 22.8 us (none at 10 ms) | 13.5 us | 22.9 us |
+| VOUT peak, VIN ramps of 1 us to 10 ms with EN tied to VIN, 0.1 mA | 1900 mV | 1806 mV | 1802 mV | 1811 mV | 1802 mV |
+| Ready after VIN reaches 2.3 V on those ramps | 200 us | 17.0 us | 22.8 us | 13.5 us | 22.9 us |
 | VOUT peak, EN lows of 50 ns, 200 ns and 5 us and EN toggling, 5 mA | 1900 mV | 1802 mV | 1802 mV | 1803 mV | 1802 mV |
-| VOUT move for 50 and 200 ns EN lows | ±30 mV | < 1 nV | < 1 nV | 29 nV | < 1 nV |
+| VOUT move for 50 and 200 ns EN lows | ±30 mV | 10 uV | 12 uV | 26 uV | 3 uV |
 | VOUT peak, VIN dip to 1.4 V and back | 1900 mV | 1802 mV | 1801 mV | 1802 mV | 1802 mV |
 | VOUT peak, VIN dip to 1.7 V and back in 10 us | 1900 mV | **1948 mV** | 1895 mV | **1980 mV** | **1930 mV** |
 
-On the 10 ms ramp at ss_cold the soft start is skipped: RUN rises near VIN = 2.10 V with the
-end-of-ramp latch already set, because the comparator does not yet work there at -40 C, so REF
-settles through the filter and VOUT is still 32 mV low when the run ends. The two rows stand in
-`signoff/pending` (`doc/failures.md`, F26).
+On the 10 ms ramp at ss_cold an earlier whole run skipped the soft start (`doc/failures.md`,
+F26). In this run, and in a rerun of that case alone with the ref block's nodes saved, the trip
+latch was low when RUN rose at VIN 2.10 V, REF reached REFU about 20 us later, and VOUT ended
+0.74 mV from 1.8 V. The cause of the earlier skip is not isolated, and the trip latch's state at
+RUN's rise still rests on the end-of-ramp comparator working at that VIN and temperature.
 
 A dip that stops above the take-back (1.7 V) leaves the loop in dropout with PG at its floor.
 When VIN comes back in 10 us, PG climbs through Cc on the ea's tail current alone and VOUT
@@ -236,18 +239,18 @@ rises, long before RUN.
 
 The line bench steps VIN between 2.3 and 3.6 V at 5 mA. With 10 us edges VOUT stays within 1.8 V
 ± 10 % at every corner, by a wide margin. With 1 us edges it does not, because PG slews through
-Cc on the tail current alone, and a 0.3 V sag in 1 us moves VOUT by 42 to 67 mV. VIN slopes up
+Cc on the tail current alone, and a 0.3 V sag in 1 us moves VOUT by 43 to 67 mV. VIN slopes up
 to 0.13 V/us (the 10 us edges) are safe; a supply that can move faster needs filtering ahead of
 VIN.
 
 | Line case, 5 mA | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|
-| 2.3 ↔ 3.6 V, 10 us edges, VOUT highest / lowest (row: 1620 to 1980 mV) | 1821 / 1778 mV | 1825 / 1772 mV | 1818 / 1782 mV | 1828 / 1771 mV |
-| 2.3 ↔ 3.6 V, 1 us edges, VOUT highest / lowest | 2087 / 1231 mV | 2287 / 975 mV | 1982 / 1473 mV | 2151 / 1173 mV |
-| 2.6 → 2.3 V sag in 1 us and back, largest move | -53 mV | -67 mV | -42 mV | -66 mV |
+| 2.3 ↔ 3.6 V, 10 us edges, VOUT highest / lowest (row: 1620 to 1980 mV) | 1823 / 1777 mV | 1827 / 1771 mV | 1820 / 1782 mV | 1829 / 1770 mV |
+| 2.3 ↔ 3.6 V, 1 us edges, VOUT highest / lowest | 2087 / 1233 mV | 2285 / 976 mV | 1984 / 1475 mV | 2151 / 1176 mV |
+| 2.6 → 2.3 V sag in 1 us and back, largest move | -53 mV | -67 mV | -43 mV | -66 mV |
 
-The line figures are from `signoff sim signoff/azocorereg.toml line` at the four corners on this
-tree (run folders in build/line/spec/), with the same netlists as the sign-off run.
+The line and load figures are from the line and load_step benches of the same whole run (run
+folders build/signoff/azocorereg/spec/line/ and load_step/).
 
 The load_step bench runs the specification's step (0.5 to 5 mA, 10 us edges) and then the full
 range with fast edges. The fast steps are far outside the loop's bandwidth, so the 400 pF alone
@@ -255,12 +258,12 @@ holds VOUT until the loop answers.
 
 | Load case | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|
-| 0.5 ↔ 5 mA, 10 us edges, undershoot / overshoot | 7.2 / 9.1 mV | 6.9 / 9.0 mV | 7.1 / 8.9 mV | 9.8 / 13.0 mV |
-| 0.1 ↔ 10 mA, 1 us edges, undershoot / overshoot | 127 / 116 mV | 113 / 113 mV | 139 / 117 mV | 158 / 148 mV |
-| 0.1 ↔ 10 mA, 100 ns edges, undershoot / overshoot | 390 / 234 mV | 360 / 226 mV | 411 / 241 mV | 470 / 281 mV |
+| 0.5 ↔ 5 mA, 10 us edges, undershoot / overshoot | 7.2 / 9.3 mV | 7.0 / 9.2 mV | 7.2 / 9.2 mV | 9.9 / 13.2 mV |
+| 0.1 ↔ 10 mA, 1 us edges, undershoot / overshoot | 125 / 116 mV | 110 / 113 mV | 137 / 117 mV | 154 / 148 mV |
+| 0.1 ↔ 10 mA, 100 ns edges, undershoot / overshoot | 385 / 233 mV | 353 / 226 mV | 402 / 240 mV | 464 / 280 mV |
 
 The plot samples VOUT every 0.2 us, so it misses the fastest peaks that the table gives. A
-core whose current can step by 10 mA in 100 ns sees VOUT fall by up to 0.47 V and rise by up
+core whose current can step by 10 mA in 100 ns sees VOUT fall by up to 0.46 V and rise by up
 to 0.28 V, outside a 1.8 V ± 10 % tolerance. It needs more local decoupling or a slower current
 ramp.
 
@@ -296,15 +299,15 @@ mirror and the divider 20000 times with a fixed seed.
 | Tail current, gm1, gm3/gm1 | 11.5 uA, 104 uS, 0.58 | 8.0 uA, 94 uS, 0.57 | 15.6 uA, 115 uS, 0.57 | 11.6 uA, 87 uS, 0.63 |
 | Offset sigma | 0.82 mV | 0.82 mV | 0.81 mV | 0.86 mV |
 | Divider ratio sigma | 0.034 % | 0.034 % | 0.034 % | 0.034 % |
-| Output error mean, sigma | +0.26, 1.38 mV | +0.05, 1.37 mV | +0.50, 1.37 mV | +0.34, 1.44 mV |
-| \|mean\| + 3 sigma (row model_output_error, 24 mV) | 4.39 mV | 4.17 mV | 4.60 mV | 4.65 mV |
+| Output error mean, sigma | +0.24, 1.38 mV | +0.02, 1.37 mV | +0.44, 1.37 mV | +0.31, 1.44 mV |
+| \|mean\| + 3 sigma (row model_output_error, 24 mV) | 4.37 mV | 4.14 mV | 4.54 mV | 4.62 mV |
 | Yield within ±24 mV | 100 % | 100 % | 100 % | 100 % |
 | ea white density, 1/f corner, alpha (kit EF 0.89) | 21 nV/rtHz, 10 kHz, 0.890 | 19 nV/rtHz, 10 kHz, 0.890 | 22 nV/rtHz, 11 kHz, 0.890 | 25 nV/rtHz, 8 kHz, 0.890 |
 | Output noise from the ea / the reference path / divider | 13.1 / 13.2 / 15.7 uV | 11.8 / 10.9 / 14.5 uV | 14.0 / 15.4 / 16.2 uV | 15.1 / 13.7 / 18.6 uV |
 | Output noise, model / regulator's .noise | 24.40 / 24.51 uV | 21.57 / 21.65 uV | 26.37 / 26.51 uV | 27.56 / 27.66 uV |
 
-At tt the model's output-error sigma is 1.38 mV against 1.40 mV from the 40-seed mismatch run
-of the transistors, and its offset sigma 0.82 mV against 0.79 mV. The regulator's own .noise
+At tt the model's output-error sigma is 1.38 mV against 1.34 mV from the 40-seed mismatch run
+of the transistors, and its offset sigma 0.82 mV against 0.82 mV. The regulator's own .noise
 runs on the same netlist at 5 mA and agrees with the model within 0.6 %, so the pass device,
 bias and enable block, which the model leaves out, add little in this band.
 
@@ -319,7 +322,10 @@ white floor there, because its inputs have the area that offset asks for.
 ![output noise density, model and .noise, tt](plots/noise.png)
 
 Under the planted fault that draws the input pair at minimum area, the model's \|mean\| + 3
-sigma reads 58 to 65 mV and the transistors' 40 seeds -57 to +70 mV, so both rows catch it.
+sigma reads 62 to 65 mV at tt, ff_hot and fs_hot and the transistors' 40 seeds -40 to +53 mV, so
+the transistors' row catches it. The model's row did not in the same whole run: its ss_cold run
+crashed when the bandgap-mode start-up ended with the select latch on the VREF side (F27), which
+the model refuses, and the fault stands in `signoff/pending`.
 
 ## Layout
 
@@ -590,8 +596,9 @@ margin at 10 mA.
 | 62 um | 49.0 deg | 11.5 dB |
 | 68 um | 50.3 deg | 10.8 dB |
 
-l = 62 um was kept because the gain margin falls as the phase margin rises. With the final ea the
-phase margin there is 48.6 deg, and the least gain margin is 9.8 dB at tt, 10 mA and 440 pF. The
+l = 62 um was kept because the gain margin falls as the phase margin rises. In the last whole
+run the phase margin there is 49.7 deg, and the least gain margin is 11.0 dB at tt, 10 mA and
+440 pF. The
 node between Cc and Rz carries an estimated 20 fF of wire load.
 
 `cc_values.sp` reads Cc from the AC current into the capacitor at 1 MHz and Rz from its DC current

@@ -380,8 +380,12 @@ corners.
   with REF at 0 V), and the window bench's operating point at tt and 3.6 V landed off (VOUT
   0.32 V). The stage was withdrawn. The fix that remains is in the comparator: its output must
   not be trusted until it works, for example by arming the trip only after the ramp has moved
-  REF by a set fraction of REFU. Rows modes_ramp_ready and modes_ramp_end stand in
-  signoff/pending with this figure.
+  REF by a set fraction of REFU.
+- Later runs: the whole run of `.ci/run` on 1207b37, and a rerun of the ss_cold 10 ms case alone
+  with TRIP, RUN and REF saved, found TRIP low at RUN's rise (VIN 2.10 V), the ramp run and VOUT
+  0.74 mV from 1.8 V at the end, so rows modes_ramp_ready and modes_ramp_end left
+  signoff/pending. Which change between the two runs moved it is not isolated; the comparator
+  fix above still stands as the way to make the trip latch's state at RUN's rise certain.
 - Also seen and not mended: PSRR at 10 kHz is about 0.2 dB lower at every corner (37.0 dB at
   fs_hot against 37.2 dB), because REF is now the filter's node. The filter switch's well moved
   from VIN to REFU changed nothing, and was put back.
