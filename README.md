@@ -153,14 +153,11 @@ One regulator bench at one corner: `signoff sim signoff/azocorereg.toml BENCH --
 
 CI (`.ci/run`) installs make and patch with apt-get where they are missing and the Python
 packages of requirements.txt with pip, checks for ngspice, Magic, netgen, KLayout and signoff
-and the sky130A kit, and runs `make test`. On this 8-core machine, on a clean clone with an
-empty HOME, `make test` took 3860 s in the last run of `.ci/run` (the whole run took 24 min 48 s
-in an earlier session). That run, on the tree with the current `signoff/pending`,
-exited 0: SIGNOFF OPEN for azocorereg, where the trim rows (5 seeds of 160 with the select latch
-on the VREF side), the dip row and the pair fault's model row (crashed on F27) stood open, and
-SIGNOFF PASS for the ea and the divider. In that run the 10 ms ramp at ss_cold met
-modes_ramp_ready and modes_ramp_end (0.74 mV from 1.8 V at the end), so the two rows have left
-`signoff/pending`.
+and the sky130A kit, and runs `make test`. On this 8-core machine, on a clean clone of 1207b37
+with an empty HOME, `make test` took 3860 s (an earlier session's whole `.ci/run` took 24 min
+48 s). It exited 0, with SIGNOFF OPEN for azocorereg, where only the pending items of Results
+failed, and SIGNOFF PASS for the ea and the divider. That run met the 10 ms ramp rows
+(modes_ramp_ready and modes_ramp_end), which have therefore left `signoff/pending`.
 
 ## What is not done
 
